@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# gm*R testbench
+
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools import gmr, header, rawfile  # noqa: E402
+
+SLICES = 8
+PROBE_HZ = 50e6
+
+# Lock window. IB is about 28 uA at tt, 27 C, 1.2 V on the schematic.
+IB_NOMINAL = 28e-6
+LOCK_MAX_V = 2e-3
+
+CIRCUIT = """\
+.include {header}
+.include {netlist}
+.include {root}/circuits/servo_core.sp
+.include {root}/circuits/cgm_bias.sp
+.include {root}/benches/slice.sp
+
+Vsupply supply 0 {supply}
+Rsupply supply vdd 0.5
+Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
+{slices}
+Iref 0 ref 20u
+XRref ref 0 0 rsil w=1u l=369u
+"""
+
+SLICE = """\
+Xslice{k} vbias{k} rf{k} drain{k} 0 slice
+Vdrain{k} drain{k} 0 0.6
+Vrf{k} source{k} 0 dc 0 ac 1
+Rrf{k} source{k} rf{k} 50
+"""
+
+SETTLE = """\
+* gm*R settling run
+{circuit}
+.control
+tran 20n 10u 0 50n
+write settle.raw
+.endc
+.end
+"""
+
+PROBE = """\
+* gm*R probe run
+{circuit}
+{nodesets}
+.control
+op
+let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+{diodes}
+write op.raw v(xdut.xcore.sa) v(xdut.xcore.sb) v(ref) ib {diode_vectors}
+ac lin 1 {probe} {probe}
+write ac.raw {ac_vectors}
+.endc
+.end
+"""
+
+
+def run(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "rror" in done.stdout + done.stderr:
+        raise RuntimeError(f"ngspice failed in {path}, see {name}.log")
+
+
+def nodesets(plot):
+    lines = []
+    for name in plot.variables:
+        if name.startswith("v(") and "#" not in name:
+            lines.append(f".nodeset {name}={plot[name][-1].real:.9g}")
+    return "\n".join(lines)
+
+
+def measure(header_path, netlist_path, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    slices = "\n".join(SLICE.format(k=k) for k in range(1, SLICES + 1))
+    fields = dict(header=header_path, netlist=netlist_path, root=ROOT, slices=slices)
+
+    # Settle from a supply ramp
+    ramped = CIRCUIT.format(supply="pwl(0 0 2u {vdd})", **fields)
+    run(SETTLE.format(circuit=ramped), folder, "settle")
+    settled = rawfile.read(folder / "settle.raw")[-1]
+
+    # Probe about the settled state
+    steady = CIRCUIT.format(supply="dc {vdd}", **fields)
+    diodes = "\n".join(f"let idiode{k} = @r.xdut.xw{k}.r1[i]" for k in range(1, SLICES + 1))
+    ac_vectors = " ".join(f"i(vdrain{k}) v(xslice{k}.gate)" for k in range(1, SLICES + 1))
+    deck = PROBE.format(circuit=steady, nodesets=nodesets(settled), probe=PROBE_HZ, diodes=diodes,
+                        diode_vectors=" ".join(f"idiode{k}" for k in range(1, SLICES + 1)),
+                        ac_vectors=ac_vectors)
+    run(deck, folder, "probe")
+    point = rawfile.read(folder / "op.raw")[-1]
+    small = rawfile.read(folder / "ac.raw")[-1]
+
+    sense_a = point["v(xdut.xcore.sa)"][0].real
+    sense_b = point["v(xdut.xcore.sb)"][0].real
+    reference = gmr.resistance(point["v(ref)"][0].real, 20e-6)
+    products = [gmr.transconductance(small[f"i(vdrain{k})"], small[f"v(xslice{k}.gate)"], into_drain=False) * reference
+                for k in range(1, SLICES + 1)]
+    return {
+        "sense_a": sense_a,
+        "sense_b": sense_b,
+        "ib": point["ib"][0].real,
+        "r_ref": reference,
+        "gmr": products,
+        "idiode": [point[f"idiode{k}"][0].real for k in range(1, SLICES + 1)],
+    }
+
+
+def locked(result):
+    return abs(result["sense_a"] - result["sense_b"]) <= LOCK_MAX_V and 0.5 * IB_NOMINAL <= result["ib"] <= 2 * IB_NOMINAL
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header_path = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist_path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    sample = os.environ.get("SIGNOFF_SEED", "")
+
+    print(f"gmr: simulating {header_path.read_text().splitlines()[0].lstrip('* ')}", file=sys.stderr)
+    result = measure(header_path, netlist_path, folder / "point")
+    print(f"sense_v = {max(result['sense_a'], result['sense_b']):.6g}")
+    print(f"lock_mv = {1e3 * (result['sense_a'] - result['sense_b']):.6g}")
+    print(f"ib_ua = {1e6 * result['ib']:.6g}")
+    print(f"r_ref = {result['r_ref']:.6g}")
+    if not locked(result):
+        print("gmr: the servo is not locked, so no gm*R is reported", file=sys.stderr)
+        return 0
+
+    for value in result["gmr"]:
+        print(f"gmr = {value:.6g}")
+    print(f"gmr_mean = {sum(result['gmr']) / SLICES:.6g}")
+    print(f"idiode_var_pct2 = {gmr.variance_pct2(result['idiode']):.6g}")
+    for value in result["idiode"]:
+        print(f"idiode_ua = {1e6 * value:.6g}")
+
+    # Rerun at tt, 27 C, 1.2 V for the deviation
+    if sample:
+        return 0
+    typical_header = folder / "typical_header.spice"
+    header.write_typical(header_path, typical_header)
+    print("gmr: simulating the typical point", file=sys.stderr)
+    typical = measure(typical_header, netlist_path, folder / "typical")
+    if not locked(typical):
+        print("gmr: the servo is not locked at the typical point, so no deviation is reported", file=sys.stderr)
+        return 0
+    for value, reference in zip(result["gmr"], typical["gmr"]):
+        print(f"dev_pct = {gmr.deviation_pct(value, reference):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

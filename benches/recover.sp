@@ -1,0 +1,23 @@
+* Recovery from ga at the supply
+.include ../circuits/servo_core.sp
+.include ../circuits/cgm_bias.sp
+.include load.sp
+
+Vsupply supply 0 dc {vdd}
+Rsupply supply vdd 0.5
+Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
+.ic v(xdut.xcore.ga)={vdd}
+
+.control
+save v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) @n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+tran 20n 20u 0 50n
+let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
+let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+meas tran ga_start find v(xdut.xcore.ga) at=0
+meas tran lock_v find offset at=20u
+meas tran ib_a find ib at=20u
+let lock_mv = lock_v*1e3
+let ib_ua = ib_a*1e6
+let recovered = abs(lock_v) < 2e-3 & ib_a > 14e-6 & ib_a < 56e-6
+print ga_start lock_mv ib_ua recovered
+.endc

@@ -1,0 +1,48 @@
+* Start-up from a supply ramp
+.include ../circuits/servo_core.sp
+.include ../circuits/cgm_bias.sp
+.include load.sp
+
+* 10 us ramp through the supply's source resistance
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply vdd 0.5
+Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
+
+.control
+save i(vdrain1) i(vdrain2) i(vdrain3) i(vdrain4) i(vdrain5) i(vdrain6) i(vdrain7) i(vdrain8)
++ v(xdut.xcore.sa) v(xdut.xcore.sb) @n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+tran 20n 40u 0 50n
+
+* last time each slice current leaves its 1% band
+let settle = 0
+foreach k 1 2 3 4 5 6 7 8
+  let current = -i(vdrain$k)
+  meas tran final find current at=40u
+  let error = abs(current/final - 1)
+  meas tran last_out when error=0.01 cross=last
+  if last_out > settle
+    let settle = last_out
+  end
+end
+
+* drift over the last 10 us shows a settled end point
+let current = -i(vdrain1)
+meas tran early find current at=30u
+meas tran late find current at=40u
+let drift = abs(late/early - 1)
+let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
+let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+meas tran lock_v find offset at=40u
+meas tran ib_a find ib at=40u
+
+* report only a locked servo
+if abs(lock_v) < 2e-3 & ib_a > 14e-6 & ib_a < 56e-6 & drift < 1e-3
+  let settle_us = (settle - 10e-6)*1e6
+  if settle_us < 0
+    let settle_us = 0
+  end
+  print settle_us
+else
+  echo startup: the servo did not settle into lock
+end
+.endc

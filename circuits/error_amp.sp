@@ -1,0 +1,42 @@
+* Error amplifier
+
+.subckt error_amp vdd vss inp inn out
+
+* Bias core
+* Xcomp_bias must stay. Without it the core rings at 5 to 11 MHz, which a
+* transient with steps above a few ns does not show.
+Xres_ref g vss vss rppd w=0.5u l=545u $ 277 kohm, about 1.55 uA at a Vgs near 0.43 V
+Xref a g vss vss sg13_lv_nmos w=1u l=24u $ near zero-TC density, so Vgs/R holds over PVT
+Xfollow pb a g vss sg13_lv_nmos w=10u l=2u $ weak inversion, needs little Vds
+Xbias_diode pb pb vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ low density keeps pb high enough for Xfollow at 1.08 V
+Xref_src a pb vdd vdd sg13_lv_pmos w=2.6u l=2u $ 0.4 uA into Xref
+Xcomp_bias a vss cap_cmim w=10u l=10u $ 0.15 pF, dominant pole of the core loop
+
+* Start-up
+* The source of Xkick sits on g so that it is held firmly off once the core
+* runs. With the source on vss the low-Vt nMOS leaks into pb at 125 C.
+Xkick_pull kick vss vdd vdd sg13_lv_pmos w=0.3u l=80u $ weak pull-up, about 0.13 uA
+Xkick_sense kick g vss vss sg13_lv_nmos w=1u l=1u $ overrides Xkick_pull once g is up
+Xkick pb kick g vss sg13_lv_nmos w=1u l=1u $ pulls pb down at power-up
+
+* Input stage
+* The pair bulk is tied to vdd on purpose. The body effect raises Vsg,
+* which keeps the pair saturated at 0.1 V common mode at 125 C.
+Xtail tail pb vdd vdd sg13_lv_pmos w=35u l=2u ng=7 $ 5.5 uA, same finger as Xbias_diode
+Xin_pos n1 inp tail vdd sg13_lv_pmos w=40u l=2.5u ng=4 $ weak inversion for gm/I, area traded between offset and input-pole phase
+Xin_neg nd inn tail vdd sg13_lv_pmos w=40u l=2.5u ng=4 $ matches Xin_pos
+Xload_diode nd nd vss vss sg13_lv_nmos w=5.6u l=9u $ area for offset, gm/I about half that of the pair
+Xload_out n1 nd vss vss sg13_lv_nmos w=5.6u l=9u $ matches Xload_diode
+
+* Output stage
+Xdrive out n1 vss vss sg13_lv_nmos w=12u l=2u $ holds n1 at nd with a 15 uA load, for low systematic offset
+Xsource out pb vdd vdd sg13_lv_pmos w=265u l=2u ng=53 $ 41.5 uA, covers a 35 uA load at the weakest corner
+
+* Miller compensation
+* Keep Xres_zero within a few kohm when Xcomp is retuned. Above 20 MHz the
+* gain flattens at a level set by gm of Xin_pos times this resistor, and at
+* 10 kohm and more the gain margin at -40 C falls below 8 dB.
+Xcomp n1 nz cap_cmim w=35u l=35u $ 1.84 pF for about 4 MHz unity gain
+Xres_zero nz out vss rppd w=1u l=25u $ 6.5 kohm, above 1/gm of Xdrive
+
+.ends error_amp
