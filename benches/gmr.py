@@ -14,6 +14,15 @@ from tools import gmr, header, rawfile  # noqa: E402
 SLICES = 8
 PROBE_HZ = 50e6
 
+# Devices that must stay in saturation
+SATURATED = [
+    *(f"xdut.xcore.xreplica.{name}.nsg13_lv_nmos" for name in ("xma1", "xmc1", "xmb1", "xns")),
+    *(f"xdut.xcore.xreplica.{name}.nsg13_lv_pmos" for name in ("xpa", "xpac", "xpb", "xpbc", "xpc", "xpcc", "xpi", "xpic", "xsa", "xsb")),
+    *(f"xdut.xdist.{name}{k}.nsg13_lv_pmos" for name in ("xp", "xc") for k in range(1, SLICES + 1)),
+    *(f"xdut.xcore.xamp.{name}.nsg13_lv_pmos" for name in ("xtail", "xin_pos", "xin_neg", "xsource")),
+    *(f"xdut.xcore.xamp.{name}.nsg13_lv_nmos" for name in ("xload_out", "xdrive")),
+]
+
 # Lock window. IB is about 28 uA at tt, 27 C, 1.2 V on the schematic.
 IB_NOMINAL = 28e-6
 LOCK_MAX_V = 2e-3
@@ -30,7 +39,7 @@ Rsupply supply vdd 0.5
 Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
 {slices}
 Iref 0 ref 20u
-XRref ref 0 0 rsil w=1u l=369u
+XRref ref 0 0 rsil w=1u l=376u
 """
 
 SLICE = """\
@@ -58,7 +67,8 @@ PROBE = """\
 op
 let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
 {diodes}
-write op.raw v(xdut.xcore.sa) v(xdut.xcore.sb) v(ref) ib {diode_vectors}
+{margins}
+write op.raw v(xdut.xcore.sa) v(xdut.xcore.sb) v(ref) ib {diode_vectors} {margin_vectors}
 ac lin 1 {probe} {probe}
 write ac.raw {ac_vectors}
 .endc
@@ -97,8 +107,11 @@ def measure(header_path, netlist_path, folder):
     steady = CIRCUIT.format(supply="dc {vdd}", **fields)
     diodes = "\n".join(f"let idiode{k} = @r.xdut.xw{k}.r1[i]" for k in range(1, SLICES + 1))
     ac_vectors = " ".join(f"i(vdrain{k}) v(xslice{k}.gate)" for k in range(1, SLICES + 1))
+    margins = "\n".join(f"let margin{index} = abs(@n.{device}[vds]) - abs(@n.{device}[vdss])"
+                        for index, device in enumerate(SATURATED))
     deck = PROBE.format(circuit=steady, nodesets=nodesets(settled), probe=PROBE_HZ, diodes=diodes,
                         diode_vectors=" ".join(f"idiode{k}" for k in range(1, SLICES + 1)),
+                        margins=margins, margin_vectors=" ".join(f"margin{index}" for index in range(len(SATURATED))),
                         ac_vectors=ac_vectors)
     run(deck, folder, "probe")
     point = rawfile.read(folder / "op.raw")[-1]
@@ -109,7 +122,9 @@ def measure(header_path, netlist_path, folder):
     reference = gmr.resistance(point["v(ref)"][0].real, 20e-6)
     products = [gmr.transconductance(small[f"i(vdrain{k})"], small[f"v(xslice{k}.gate)"], into_drain=False) * reference
                 for k in range(1, SLICES + 1)]
+    margins = [(point[f"margin{index}"][0].real, device) for index, device in enumerate(SATURATED)]
     return {
+        "headroom": min(margins),
         "sense_a": sense_a,
         "sense_b": sense_b,
         "ib": point["ib"][0].real,
@@ -135,6 +150,9 @@ def main():
     print(f"lock_mv = {1e3 * (result['sense_a'] - result['sense_b']):.6g}")
     print(f"ib_ua = {1e6 * result['ib']:.6g}")
     print(f"r_ref = {result['r_ref']:.6g}")
+    margin, device = result["headroom"]
+    print(f"headroom_mv = {1e3 * margin:.6g}")
+    print(f"gmr: least saturation margin in {device.rsplit('.', 1)[0]}", file=sys.stderr)
     if not locked(result):
         print("gmr: the servo is not locked, so no gm*R is reported", file=sys.stderr)
         return 0

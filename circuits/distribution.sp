@@ -1,10 +1,6 @@
 * Bias distribution
 .subckt distribution vdd vss vbp vcasp out1 out2 out3 out4 out5 out6 out7 out8
 
-* cascode bias, alive before the servo
-XPK vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=3u ng=1 $ one V_SDsat above a unit's V_SG
-XRK vcasp vss vss rppd w=0.5u l=173u $ about 5 uA
-
 * outputs, each equal to PC, so I_d = Ic
 XP1 x1 vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=16 $ 8 units, long L for matching
 XC1 out1 vcasp x1 vdd sg13_lv_pmos w=64u l=0.5u ng=16

@@ -36,8 +36,18 @@ XPCC vbp vcasp xc vdd sg13_lv_pmos w=64u l=0.5u ng=16
 * step current, a cascoded copy of half of PB sunk from gb
 XPI xi db vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ one unit, so Is = IB/2
 XPIC ni vcasp xi vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XND ni ni vss vss sg13_lv_nmos w=8u l=4u ng=2 $ long L for matching, moderate inversion for headroom at gb
-XNS gb ni vss vss sg13_lv_nmos w=8u l=4u ng=2
+XND ni ni vss vss sg13_lv_nmos w=16u l=4u ng=4 $ long L for matching, moderate inversion for headroom at gb
+XNS gb ni vss vss sg13_lv_nmos w=16u l=4u ng=4
+
+* cascode bias, a unit's V_SG plus about 0.2 V below the supply
+XPK kx kx vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ one unit at Is, the mains' density
+XRK kx vcasp vss rppd w=0.5u l=40u $ about 21 kOhm, the mains' V_SD margin
+XNK vcasp ni vss vss sg13_lv_nmos w=16u l=4u ng=4 $ equals XND, so it sinks Is
+
+* Keep a small current in the cascode bias at all times. Without it the
+* cascodes stay off while Is is zero and the servo can rest with its
+* trio drains at ground.
+XNK0 vcasp vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ about 1 uA
 
 * sense copies, one unit each side
 XSA sa da vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ IA/18
