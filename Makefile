@@ -18,10 +18,11 @@ pending:
 	@cat signoff/pending
 
 gmr:
-	signoff sim $(CONFIG) gmr --corner tt
+	signoff sim $(CONFIG) gmr --corner tt --samples 0
+	@grep -h "^gmr = " build/signoff/cgm_bias.sim.gmr/spec/gmr/tt/command.log
 
 dr1:
-	signoff sim $(CONFIG) sweep recover --corner tt,ss_1p08V_m40C,ff_1p32V_125C --at vdd=1.08,1.32
+	signoff sim $(CONFIG) sweep recover --corner tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow --at vdd=1.08,1.32
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@
 .subckt servo_core vdd vss vbp vcasp
 Xreplica vdd vss ga gb vbp vcasp db sa sb replica
 Xamp vdd vss sb sa drive error_amp
-Xstart vdd vss db sa sb startup
+Xstart vdd vss db sb startup
 Vinject ga drive dc 0 ac 1
 Iinject vss ga dc 0 ac 0
 .ends servo_core

@@ -18,6 +18,9 @@ meas tran lock_v find offset at=20u
 meas tran ib_a find ib at=20u
 let lock_mv = lock_v*1e3
 let ib_ua = ib_a*1e6
-let recovered = abs(lock_v) < 2e-3 & ib_a > 14e-6 & ib_a < 56e-6
+let recovered = 0
+if abs(lock_v) < 2e-3 & ib_a > 14e-6 & ib_a < 56e-6
+  let recovered = 1
+end
 print ga_start lock_mv ib_ua recovered
 .endc

@@ -2,5 +2,5 @@
 .subckt servo_core vdd vss vbp vcasp
 Xreplica vdd vss ga gb vbp vcasp db sa sb replica
 Xamp vdd vss sb sa ga error_amp
-Xstart vdd vss db sa sb startup
+Xstart vdd vss db sb startup
 .ends servo_core
