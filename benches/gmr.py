@@ -23,8 +23,8 @@ SATURATED = [
     *(f"xdut.xcore.xamp.{name}.nsg13_lv_nmos" for name in ("xload_out", "xdrive")),
 ]
 
-# Lock window. IB is about 28 uA at tt, 27 C, 1.2 V on the schematic.
-IB_NOMINAL = 28e-6
+# Lock window, half to twice nominal IB (21 uA at tt, 27 C, 1.2 V on the schematic)
+IB_NOMINAL = 21e-6
 LOCK_MAX_V = 2e-3
 
 CIRCUIT = """\

@@ -19,7 +19,7 @@ let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
 ac lin 1 10k 10k
 
 * relative supply ripple over relative slice ripple, each slice
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error) < 2e-3 & op1.ib > 14e-6 & op1.ib < 56e-6
+if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
   foreach k 1 2 3 4 5 6 7 8
     let ripple = abs(v(vdd))/op1.v(vdd)
     let slice = abs(i(vdrain$k))/abs(op1.i(vdrain$k))

@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each note gives the symptom, its cause and the fix. All were found on the schematic with the project's benches.
+
+Start-up pull-up left on at nominal current
+-------------------------------------------
+
+gm·R came out at 4.55 at tt (4.16 once fixed), and IA/IB was 9.73 instead of 9. The low-current detector compared a copy of IB/16 with a long nMOS sink that carried more than that copy at nominal current, so the pull-up kept injecting about 1 µA into sb. The copy was raised to IB/4 and the sink narrowed to 0.15/20 µm. The pull-up now releases near IB = 4 µA, a fifth of nominal.
+
+Lock lost at ff, 125 C
+----------------------
+
+At ff, 125 C the servo held sa - sb at -2 mV, outside the 2 mV lock window, and no gm·R was reported. With Is = IB the amplifier sourced about 30 µA into the string there, which pulled the first-stage output 72 mV below its balance point, so the amplifier needed 2 mV at its input. Is was halved to IB/2 with a one-unit copy, and the string was doubled to eight rsil units so that gm·R is unchanged.
+
+Overcurrent detector leaking into sb
+------------------------------------
+
+At ff, 125 C the pull-down transistor on sb carried 0.24 µA in normal operation, a 1.5% error in the sensed ratio. Its gate came from a copy of IB into an rppd, so it sat at 0.22 V, which is close to threshold at 125 C. The detector is now a current comparator whose output rests at ground until IB exceeds about three times nominal.
+
+Cascode loads out of saturation at high supply and 125 C
+--------------------------------------------------------
+
+At ff, 125 C, 1.32 V the cascodes of PA and PC were 70 to 80 mV below V_DSsat. The cascode bias was a small pMOS diode fed from an rppd, so its current rose with the supply and its V_SG did not fall with temperature like the loads' V_SG. The bias now comes from a copy of Is through a unit load device plus a 21 kΩ rppd, and the Is mirror was widened to 16/4 µm. The worst margin improved to -58 mV and is still open.
+
+Start-up deadlock with slow MOS and low rsil
+--------------------------------------------
+
+At ss, -40 C, 1.08 V with low rsil the servo never started. IB stayed near 1 nA, the trio drains sat at ground and the overcurrent detector was asserted. The cascode bias came from Is alone, so every cascode was off while Is was zero. The mirrors then saw their gates at ground, the sense copies ran fully on and the detector pulled sb down. A 1 µA sink (XNK0) now keeps the cascode bias alive before Is flows.
+
+Strong-inversion step-current mirror
+------------------------------------
+
+A 4/12 µm Is mirror, tried for matching, moved gm·R at tt from 3.97 to 4.13 and lost lock at tt, 125 C, 1.08 V (IB 67 µA). Its V_DSsat was larger than the voltage at gb. The mirror went back to moderate inversion.
+
+Shorter cascodes
+----------------
+
+Cascodes of L = 0.3 µm, tried to lower their V_DSsat, made the worst headroom at ff, 125 C, 1.32 V worse (-69 mV against -58 mV). They went back to L = 0.5 µm.
