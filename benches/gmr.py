@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -26,6 +27,8 @@ SATURATED = [
 # Lock window, half to twice nominal IB (21 uA at tt, 27 C, 1.2 V on the schematic)
 IB_NOMINAL = 21e-6
 LOCK_MAX_V = 2e-3
+SETTLED_MAX_V = 1e-3
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
 
 CIRCUIT = """\
 .include {header}
@@ -68,7 +71,7 @@ op
 let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
 {diodes}
 {margins}
-write op.raw v(xdut.xcore.sa) v(xdut.xcore.sb) v(ref) ib {diode_vectors} {margin_vectors}
+write op.raw v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) v(ref) ib {diode_vectors} {margin_vectors}
 ac lin 1 {probe} {probe}
 write ac.raw {ac_vectors}
 .endc
@@ -81,7 +84,7 @@ def run(deck, folder, name):
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "rror" in done.stdout + done.stderr:
+    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise RuntimeError(f"ngspice failed in {path}, see {name}.log")
 
 
@@ -124,6 +127,7 @@ def measure(header_path, netlist_path, folder):
                 for k in range(1, SLICES + 1)]
     margins = [(point[f"margin{index}"][0].real, device) for index, device in enumerate(SATURATED)]
     return {
+        "ga_shift": point["v(xdut.xcore.ga)"][0].real - settled["v(xdut.xcore.ga)"][-1].real,
         "headroom": min(margins),
         "sense_a": sense_a,
         "sense_b": sense_b,
@@ -135,7 +139,8 @@ def measure(header_path, netlist_path, folder):
 
 
 def locked(result):
-    return abs(result["sense_a"] - result["sense_b"]) <= LOCK_MAX_V and 0.5 * IB_NOMINAL <= result["ib"] <= 2 * IB_NOMINAL
+    settled = abs(result["ga_shift"]) <= SETTLED_MAX_V
+    return settled and abs(result["sense_a"] - result["sense_b"]) <= LOCK_MAX_V and 0.5 * IB_NOMINAL <= result["ib"] <= 2 * IB_NOMINAL
 
 
 def main():
@@ -146,15 +151,18 @@ def main():
 
     print(f"gmr: simulating {header_path.read_text().splitlines()[0].lstrip('* ')}", file=sys.stderr)
     result = measure(header_path, netlist_path, folder / "point")
+    print(f"sa_v = {result['sense_a']:.6g}")
+    print(f"sb_v = {result['sense_b']:.6g}")
     print(f"sense_v = {max(result['sense_a'], result['sense_b']):.6g}")
     print(f"lock_mv = {1e3 * (result['sense_a'] - result['sense_b']):.6g}")
     print(f"ib_ua = {1e6 * result['ib']:.6g}")
+    print(f"ga_shift_mv = {1e3 * result['ga_shift']:.6g}")
     print(f"r_ref = {result['r_ref']:.6g}")
     margin, device = result["headroom"]
     print(f"headroom_mv = {1e3 * margin:.6g}")
     print(f"gmr: least saturation margin in {device.rsplit('.', 1)[0]}", file=sys.stderr)
     if not locked(result):
-        print("gmr: the servo is not locked, so no gm*R is reported", file=sys.stderr)
+        print("gmr: the operating point is not the locked, settled one, so no gm*R is reported", file=sys.stderr)
         return 0
 
     for value in result["gmr"]:
