@@ -41,13 +41,13 @@ XNS gb ni vss vss sg13_lv_nmos w=16u l=4u ng=4 $ equals XND
 
 * cascode bias
 XPK kx kx vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ one unit at Is, the mains' density
-XRK kx vcasp vss rppd w=0.5u l=40u $ about 21 kOhm, a V_SDsat and margin for the mains
+XRK kx vcasp vss rppd w=0.5u l=40u $ about 20 kOhm, a V_SDsat and margin for the mains
 XNK vcasp ni vss vss sg13_lv_nmos w=16u l=4u ng=4 $ equals XND, so it sinks Is
 
 * Keep a small current in the cascode bias at all times. Without it the
 * cascodes stay off while Is is zero, and the servo can rest with its trio
 * drains at ground.
-XNK0 vcasp vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ about 1 uA
+XNK0 vcasp vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ about 1.4 uA at tt
 
 * sense copies
 XSA sa da vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ one unit, IA/18

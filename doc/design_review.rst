@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - blocks gmr_mismatch
      - Sense copies of IA/18 and IB/2 into seven rsil units each, 0.2 V at tt. Amplifier offset sized for a σ of 0.7 mV or less.
      - Project rows sense_level (at most 0.3 V at ss_1p08V_m40C) and amp_offset (30 samples of the amplifier's own bench).
-     - Sense level 0.203 V at tt and 0.164 V at ss_1p08V_m40C. It is highest at 125 C (0.282 V at ff), inside the 0.1 to 0.35 V input range checked on the amplifier. Offset σ 0.47 mV.
+     - Sense level 0.203 V at tt and 0.164 V at ss_1p08V_m40C. It is highest at 125 C (0.305 V at ss_1p08V_m40C_rlow, 125 C, 1.08 V), inside the 0.1 to 0.35 V input range checked on the amplifier, which the project row sense_range holds at every corner and end. Offset σ 0.47 mV.
    * - DR-4
      - tt, 30 samples: the kit's per-instance length error, mobility mismatch and the local diodes push 3σ to about 7%.
      - blocks gmr_mismatch
@@ -64,7 +64,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R2-1
      - ss, -40 C, 1.08 V with rsil 12% low: the servo current rises and the mirrors may leave saturation while every row passes.
      - blocks every row at that crossing
-     - The crossing is kept as a fourth corner, ss_1p08V_m40C_rlow, in the project's configuration. The gm·R bench prints the least V_DS - V_DSsat over the servo, mirror and amplifier devices, held at zero or more by the project row headroom. At that corner the start-up failed, because the cascode bias came from Is alone and the servo rested with its trio drains at ground. A 1 µA sink (XNK0) now keeps the cascode bias alive.
+     - The crossing is kept as a fourth corner, ss_1p08V_m40C_rlow, in the project's configuration. The gm·R bench prints the least V_DS - V_DSsat over the servo, mirror and amplifier devices, held at zero or more by the project row headroom. At that corner the start-up failed, because the cascode bias came from Is alone and the servo rested with its trio drains at ground. A sink of about 1.4 µA (XNK0) now keeps the cascode bias alive.
      - Every row at ss_1p08V_m40C_rlow, the headroom row at every corner and end, ``make dr1``.
      - At the crossing gm·R is 3.880 (-1.99% worst against typical), headroom 34 mV, phase margin 71.7 degrees, start-up met. Headroom is negative at 125 C on ff (-58 mV) and at ss_1p08V_m40C_rlow, 125 C, 1.08 V (-32 mV), where the cascode of PC leaves saturation (open).
    * - R2-2

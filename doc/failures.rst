@@ -21,12 +21,12 @@ At ff, 125 C the pull-down transistor on sb carried 0.24 µA in normal operation
 Cascode loads out of saturation at high supply and 125 C
 --------------------------------------------------------
 
-At ff, 125 C, 1.32 V the cascodes of PA and PC were 70 to 80 mV below V_DSsat. The cascode bias was a small pMOS diode fed from an rppd, so its current rose with the supply and its V_SG did not fall with temperature like the loads' V_SG. The bias now comes from a copy of Is through a unit load device plus a 21 kΩ rppd, and the Is mirror was widened to 16/4 µm. The worst margin improved to -58 mV and is still open.
+At ff, 125 C, 1.32 V the cascodes of PA and PC were 70 to 80 mV below V_DSsat. The cascode bias was a small pMOS diode fed from an rppd, so its current rose with the supply and its V_SG did not fall with temperature like the loads' V_SG. The bias now comes from a copy of Is through a unit load device plus a 20 kΩ rppd, and the Is mirror was widened to 16/4 µm. The worst margin improved to -58 mV and is still open.
 
 Start-up deadlock with slow MOS and low rsil
 --------------------------------------------
 
-At ss, -40 C, 1.08 V with low rsil the servo never started. IB stayed near 1 nA, the trio drains sat at ground and the overcurrent detector was asserted. The cascode bias came from Is alone, so every cascode was off while Is was zero. The mirrors then saw their gates at ground, the sense copies ran fully on and the detector pulled sb down. A 1 µA sink (XNK0) now keeps the cascode bias alive before Is flows.
+At ss, -40 C, 1.08 V with low rsil the servo never started. IB stayed below 1 nA, the trio drains sat at ground and the overcurrent detector was asserted. The cascode bias came from Is alone, so every cascode was off while Is was zero. The mirrors then saw their gates at ground, the sense copies ran fully on and the detector pulled sb down. A sink of about 1.4 µA (XNK0) now keeps the cascode bias alive before Is flows.
 
 Strong-inversion step-current mirror
 ------------------------------------
