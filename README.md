@@ -6,7 +6,9 @@ A replica-transconductor servo sets gm. Three copies of the slice device (MA, MC
 
     gm_replica = (r - 1) · Ns / R_step,    Ns = IB/Is = 2,
 
-and the centre device MC carries the slice's current density. Low-voltage cascode mirrors copy MC's current to a diode beside each slice, whose gate voltage biases the slice.
+and the centre device MC carries the slice's current density. Low-voltage cascode mirrors copy MC's current to a diode beside each slice, whose gate voltage biases the slice. MC's load PC and the cascode bias sit in the replica block, so the distribution block holds only the eight cascoded outputs.
+
+The start-up circuit acts on the sense node sb rather than on ga. It lifts sb while IB is near zero and pulls it down above about three times nominal IB, so the amplifier itself moves ga and the two never drive ga against each other. The upper threshold sits at three rather than two times nominal because IB reaches 1.5 times nominal in normal operation at slow MOS with low rsil.
 
 ```
  vdd ──┬──────────┬──────────┬────────────────────────────┐
