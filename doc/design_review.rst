@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - blocks every row at that crossing
      - The crossing is kept as a fourth corner, ss_1p08V_m40C_rlow, in the project's configuration. The gm·R bench prints the least V_DS - V_DSsat over the servo, mirror and amplifier devices, held at zero or more by the project row headroom. At that corner the start-up failed, because the cascode bias came from Is alone and the servo rested with its trio drains at ground. A sink of about 1.4 µA (XNK0) now keeps the cascode bias alive.
      - Every row at ss_1p08V_m40C_rlow, the headroom row at every corner and end, ``make dr1``.
-     - At the crossing gm·R is 3.880 (-1.99% worst against typical), headroom 34 mV, phase margin 71.7 degrees, start-up met. Headroom is negative at 125 C on ff (-58 mV) and at ss_1p08V_m40C_rlow, 125 C, 1.08 V (-32 mV), where the cascode of PC leaves saturation (open).
+     - At the crossing gm·R is 3.880 (-1.99% worst against typical), headroom 34 mV, phase margin 71.7 degrees, start-up met. Headroom is negative at 125 C. On ff the cascode of PC leaves saturation (-58 mV at 1.32 V, -21 mV at 1.08 V). At ss_1p08V_m40C_rlow, 125 C, 1.08 V a distribution output cascode does (-32 mV). Both are open.
    * - R2-2
      - ±10% supply: the trio drains at VDD - V_SG move the slice current by ±1.4 to 2%, so supply rejection is 14 to 17 dB.
      - stretch only

@@ -59,7 +59,7 @@ The figures below come from `signoff run signoff/cgm_bias.toml` on the schematic
 | Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 118 pA/√Hz | 142 pA/√Hz | missed |
 | Supply rejection at 10 kHz (stretch) | at least 34 dB | 38.2 dB | 18.3 dB (ss_1p08V_m40C_rlow) | missed at the slow corners |
 
-The project adds rows of its own. The sense level at ss_1p08V_m40C is 0.164 V (at most 0.3 V), and the highest sense level at any corner and end is 0.305 V (at most 0.35 V, the amplifier's checked input range). The least V_DS - V_DSsat over the servo, mirror and amplifier devices is 97 mV at tt, -40 C and 1.0 mV at tt, 125 C, 1.32 V, but -58 mV at ff, 125 C, 1.32 V (open). The error amplifier has 64.0 to 66.7 dB of open-loop gain and a random offset of 0.47 mV σ. A closed-loop step at ga settles with no growth.
+The project adds rows of its own. The sense level at ss_1p08V_m40C is 0.164 V (at most 0.3 V), and the highest sense level at any corner and end is 0.305 V (at most 0.35 V, the amplifier's checked input range). The least V_DS - V_DSsat over the servo, mirror and amplifier devices is 97 mV at tt, -40 C and 1.0 mV at tt, 125 C, 1.32 V, but negative at 125 C on ff and on ss_1p08V_m40C_rlow, worst -58 mV at ff, 125 C, 1.32 V (open). The error amplifier has 64.0 to 66.7 dB of open-loop gain and a random offset of 0.47 mV σ. A closed-loop step at ga settles with no growth.
 
 Every bench that measures the locked circuit first confirms lock, with sa - sb within 2 mV and IB between half and twice its nominal 21 µA, and reports no figure otherwise. Operating points come from a transient that ramps the supply.
 
