@@ -3,9 +3,22 @@
 PYTHON ?= python3
 CONFIG = signoff/cgm_bias.toml
 
-.PHONY: test unit signoff pending gmr dr1 clean
+.PHONY: test unit layout signoff pending gmr dr1 clean FORCE
 
-test: unit pending signoff
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN = replica error_amp startup
+
+test: unit pending layout signoff
+
+# Draw each cell in batch Magic, in a folder of its own
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+
+build/layout/%.gds: FORCE
+	@mkdir -p $(dir $@)
+	@echo "layout: drawing $(notdir $*)"
+	cd $(dir $@) && timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(notdir $*).tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
 
 unit:
 	$(PYTHON) -m pytest -q tests
