@@ -4,7 +4,7 @@
 
 * servo core opened at ga for the two injections
 .subckt servo_core vdd vss vbp vcasp
-Xreplica vdd vss ga gb vbp vcasp db sa sb replica
+Xreplica vdd vss ga gb vc da vbp vcasp db sa sb replica
 Xamp vdd vss sb sa drive error_amp
 Xstart vdd vss db sb startup
 Vinject ga drive dc 0 ac 1

@@ -4,7 +4,7 @@
 
 * servo core with a current step into ga
 .subckt servo_core vdd vss vbp vcasp
-Xreplica vdd vss ga gb vbp vcasp db sa sb replica
+Xreplica vdd vss ga gb vc da vbp vcasp db sa sb replica
 Xamp vdd vss sb sa ga error_amp
 Xstart vdd vss db sb startup
 Istep vss ga dc 0 pwl(0 0 12u 0 12.01u 2u)

@@ -4,7 +4,7 @@
 
 * servo core with the amplifier replaced by a gate source, a swept share of the supply
 .subckt servo_core vdd vss vbp vcasp
-Xreplica vdd vss ga gb vbp vcasp db sa sb replica
+Xreplica vdd vss ga gb vc da vbp vcasp db sa sb replica
 Xstart vdd vss db sb startup
 Vshare share vss dc 0
 Bga ga vss v = v(share)*v(vdd)

@@ -36,7 +36,7 @@ Xsource out pb vdd vdd sg13_lv_pmos w=265u l=2u ng=53 $ 41.5 uA, covers a 35 uA 
 * Keep Xres_zero within a few kohm when Xcomp is retuned. Above 20 MHz the
 * gain flattens at a level set by gm of Xin_pos times this resistor, and at
 * 10 kohm and more the gain margin at -40 C falls below 8 dB.
-Xcomp n1 nz cap_cmim w=35u l=35u $ 1.84 pF for about 4 MHz unity gain
+Xcomp n1 nz cap_cmim w=43u l=43u $ about 2.8 pF, servo unity gain near 1.3 MHz
 Xres_zero nz out vss rppd w=1u l=25u $ 6.5 kohm, above 1/gm of Xdrive
 
 .ends error_amp
