@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/cgm_bias.toml
 
-.PHONY: test unit layout signoff pending gmr dr1 clean FORCE
+.PHONY: test unit layout signoff pending gmr dr1 mismatch clean FORCE
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN = replica error_amp startup
@@ -36,6 +36,10 @@ gmr:
 
 dr1:
 	signoff sim $(CONFIG) sweep recover --corner tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow --at vdd=1.08,1.32
+
+# Break gmr_mismatch down by device group, on copies under build/mismatch
+mismatch:
+	$(PYTHON) benches/mismatch.py
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ PROBE_HZ = 50e6
 # Devices that must stay in saturation
 SATURATED = [
     *(f"xdut.xcore.xreplica.{name}.nsg13_lv_nmos" for name in ("xma1", "xmc1", "xmb1", "xns")),
-    *(f"xdut.xcore.xreplica.{name}.nsg13_lv_pmos" for name in ("xpa", "xpac", "xpb", "xpbc", "xpc", "xpcc", "xpi", "xpic", "xsa", "xsb")),
+    *(f"xdut.xcore.xreplica.{name}.nsg13_lv_pmos" for name in ("xpa", "xpac", "xpb", "xpbc", "xpc", "xpcc", "xpi", "xpic", "xsa", "xsb", "xsac", "xsbc")),
     *(f"xdut.xdist.{name}{k}.nsg13_lv_pmos" for name in ("xp", "xc") for k in range(1, SLICES + 1)),
     *(f"xdut.xcore.xamp.{name}.nsg13_lv_pmos" for name in ("xtail", "xin_pos", "xin_neg", "xsource")),
     *(f"xdut.xcore.xamp.{name}.nsg13_lv_nmos" for name in ("xload_out", "xdrive")),
@@ -36,6 +36,7 @@ CIRCUIT = """\
 .include {root}/circuits/servo_core.sp
 .include {root}/circuits/cgm_bias.sp
 .include {root}/benches/slice.sp
+.include {root}/benches/sense_copy.sp
 
 Vsupply supply 0 {supply}
 Rsupply supply vdd 0.5
@@ -68,7 +69,7 @@ PROBE = """\
 {nodesets}
 .control
 op
-let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 {diodes}
 {margins}
 write op.raw v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) v(ref) ib {diode_vectors} {margin_vectors}
@@ -96,7 +97,7 @@ def nodesets(plot):
     return "\n".join(lines)
 
 
-def measure(header_path, netlist_path, folder):
+def measure(header_path, netlist_path, folder, headroom=False):
     folder.mkdir(parents=True, exist_ok=True)
     slices = "\n".join(SLICE.format(k=k) for k in range(1, SLICES + 1))
     fields = dict(header=header_path, netlist=netlist_path, root=ROOT, slices=slices)
@@ -110,11 +111,13 @@ def measure(header_path, netlist_path, folder):
     steady = CIRCUIT.format(supply="dc {vdd}", **fields)
     diodes = "\n".join(f"let idiode{k} = @r.xdut.xw{k}.r1[i]" for k in range(1, SLICES + 1))
     ac_vectors = " ".join(f"i(vdrain{k}) v(xslice{k}.gate)" for k in range(1, SLICES + 1))
+    # Probe device margins on the schematic only, because extraction renames devices
+    saturated = SATURATED if headroom else []
     margins = "\n".join(f"let margin{index} = abs(@n.{device}[vds]) - abs(@n.{device}[vdss])"
-                        for index, device in enumerate(SATURATED))
+                        for index, device in enumerate(saturated))
     deck = PROBE.format(circuit=steady, nodesets=nodesets(settled), probe=PROBE_HZ, diodes=diodes,
                         diode_vectors=" ".join(f"idiode{k}" for k in range(1, SLICES + 1)),
-                        margins=margins, margin_vectors=" ".join(f"margin{index}" for index in range(len(SATURATED))),
+                        margins=margins, margin_vectors=" ".join(f"margin{index}" for index in range(len(saturated))),
                         ac_vectors=ac_vectors)
     run(deck, folder, "probe")
     point = rawfile.read(folder / "op.raw")[-1]
@@ -125,10 +128,10 @@ def measure(header_path, netlist_path, folder):
     reference = gmr.resistance(point["v(ref)"][0].real, 20e-6)
     products = [gmr.transconductance(small[f"i(vdrain{k})"], small[f"v(xslice{k}.gate)"], into_drain=False) * reference
                 for k in range(1, SLICES + 1)]
-    margins = [(point[f"margin{index}"][0].real, device) for index, device in enumerate(SATURATED)]
+    margins = [(point[f"margin{index}"][0].real, device) for index, device in enumerate(saturated)]
     return {
         "ga_shift": point["v(xdut.xcore.ga)"][0].real - settled["v(xdut.xcore.ga)"][-1].real,
-        "headroom": min(margins),
+        "headroom": min(margins) if margins else None,
         "sense_a": sense_a,
         "sense_b": sense_b,
         "ib": point["ib"][0].real,
@@ -143,14 +146,15 @@ def locked(result):
     return settled and abs(result["sense_a"] - result["sense_b"]) <= LOCK_MAX_V and 0.5 * IB_NOMINAL <= result["ib"] <= 2 * IB_NOMINAL
 
 
-def main():
+def main(arguments):
+    headroom = "--headroom" in arguments
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header_path = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist_path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     sample = os.environ.get("SIGNOFF_SEED", "")
 
     print(f"gmr: simulating {header_path.read_text().splitlines()[0].lstrip('* ')}", file=sys.stderr)
-    result = measure(header_path, netlist_path, folder / "point")
+    result = measure(header_path, netlist_path, folder / "point", headroom)
     print(f"sa_v = {result['sense_a']:.6g}")
     print(f"sb_v = {result['sense_b']:.6g}")
     print(f"sense_v = {max(result['sense_a'], result['sense_b']):.6g}")
@@ -158,9 +162,11 @@ def main():
     print(f"ib_ua = {1e6 * result['ib']:.6g}")
     print(f"ga_shift_mv = {1e3 * result['ga_shift']:.6g}")
     print(f"r_ref = {result['r_ref']:.6g}")
-    margin, device = result["headroom"]
-    print(f"headroom_mv = {1e3 * margin:.6g}")
-    print(f"gmr: least saturation margin in {device.rsplit('.', 1)[0]}", file=sys.stderr)
+    if headroom:
+        margin, device = result["headroom"]
+        print(f"headroom_mv = {1e3 * margin:.6g}")
+        print(f"gmr: least saturation margin in {device.rsplit('.', 1)[0]}", file=sys.stderr)
+        return 0
     if not locked(result):
         print("gmr: the operating point is not the locked, settled one, so no gm*R is reported", file=sys.stderr)
         return 0
@@ -188,4 +194,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,6 +1,7 @@
 * Servo loop gain
 .include ../circuits/cgm_bias.sp
 .include load.sp
+.include sense_copy.sp
 
 * servo core opened at ga for the two injections
 .subckt servo_core vdd vss vbp vcasp
@@ -17,7 +18,7 @@ Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
 
 .control
 save v(xdut.xcore.ga) v(xdut.xcore.drive) v(xdut.xcore.sa) v(xdut.xcore.sb) i(v.xdut.xcore.vinject)
-+ @n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
++ v(copy)
 
 * settle, then check that the operating point is the settled one
 tran 20n 10u 0 50n
@@ -25,7 +26,7 @@ meas tran ga_settled find v(xdut.xcore.ga) at=10u
 op
 let ga_error = v(xdut.xcore.ga) - tran1.ga_settled
 let lock_error = v(xdut.xcore.sa) - v(xdut.xcore.sb)
-let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 
 * voltage injection
 ac dec 40 1k 1g

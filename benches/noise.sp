@@ -2,6 +2,7 @@
 .include ../circuits/servo_core.sp
 .include ../circuits/cgm_bias.sp
 .include load.sp
+.include sense_copy.sp
 
 Vsupply supply 0 dc {vdd} pwl(0 0 2u {vdd}) ac 1
 Rsupply supply vdd 0.5
@@ -11,13 +12,13 @@ Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
 Hsense sense 0 vdrain1 1
 
 .control
-save v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) @n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids] onoise_spectrum
+save v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy) onoise_spectrum
 tran 20n 10u 0 50n
 meas tran ga_settled find v(xdut.xcore.ga) at=10u
 op
 let ga_error = v(xdut.xcore.ga) - tran1.ga_settled
 let lock_error = v(xdut.xcore.sa) - v(xdut.xcore.sb)
-let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 noise v(sense) vsupply lin 1 1meg 1meg
 
 * report only a locked servo

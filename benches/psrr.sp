@@ -2,20 +2,21 @@
 .include ../circuits/servo_core.sp
 .include ../circuits/cgm_bias.sp
 .include load.sp
+.include sense_copy.sp
 
 Vsupply supply 0 dc {vdd} pwl(0 0 2u {vdd}) ac 1
 Rsupply supply vdd 0.5
 Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
 
 .control
-save v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) @n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+save v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy)
 + v(vdd) i(vdrain1) i(vdrain2) i(vdrain3) i(vdrain4) i(vdrain5) i(vdrain6) i(vdrain7) i(vdrain8)
 tran 20n 10u 0 50n
 meas tran ga_settled find v(xdut.xcore.ga) at=10u
 op
 let ga_error = v(xdut.xcore.ga) - tran1.ga_settled
 let lock_error = v(xdut.xcore.sa) - v(xdut.xcore.sb)
-let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 ac lin 1 10k 10k
 
 * relative supply ripple over relative slice ripple, each slice

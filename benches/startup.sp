@@ -2,6 +2,7 @@
 .include ../circuits/servo_core.sp
 .include ../circuits/cgm_bias.sp
 .include load.sp
+.include sense_copy.sp
 
 * 10 us ramp through the supply's source resistance
 Vsupply supply 0 pwl(0 0 10u {vdd})
@@ -10,7 +11,7 @@ Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
 
 .control
 save i(vdrain1) i(vdrain2) i(vdrain3) i(vdrain4) i(vdrain5) i(vdrain6) i(vdrain7) i(vdrain8)
-+ v(xdut.xcore.sa) v(xdut.xcore.sb) @n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
++ v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy)
 tran 20n 40u 0 50n
 
 * last time each slice current leaves its 1% band
@@ -31,7 +32,7 @@ meas tran early find current at=30u
 meas tran late find current at=40u
 let drift = abs(late/early - 1)
 let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
-let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 meas tran lock_v find offset at=40u
 meas tran ib_a find ib at=40u
 

@@ -1,6 +1,7 @@
 * Closed-loop step at ga
 .include ../circuits/cgm_bias.sp
 .include load.sp
+.include sense_copy.sp
 
 * servo core with a current step into ga
 .subckt servo_core vdd vss vbp vcasp
@@ -15,7 +16,7 @@ Rsupply supply vdd 0.5
 Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
 
 .control
-save v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) @n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+save v(xdut.xcore.ga) v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy)
 tran 5n 16u 0 5n
 
 * peak deviation after the step, and what remains 3 us later
@@ -25,7 +26,7 @@ let deviation = abs(v(xdut.xcore.ga) - after)
 meas tran peak max deviation from=12u to=13u
 meas tran residual max deviation from=15u to=16u
 let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
-let ib = 4*@n.xdut.xcore.xreplica.xmb1.nsg13_lv_nmos[ids]
+let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 meas tran lock_v find offset at=16u
 meas tran ib_a find ib at=16u
 

@@ -69,8 +69,10 @@ XNK01 vcasa vdd vss vss sg13_lv_nmos w=0.15u l=80u ng=1 $ about 0.2 uA, small ag
 XNK02 k2 vdd vss vss sg13_lv_nmos w=0.15u l=80u ng=1 $ about 0.2 uA, as XNK01
 
 * sense copies
-XSA sa da vdd vdd sg13_lv_pmos w=9u l=2u ng=2 $ one unit of XPA, IA/27
-XSB sb db vdd vdd sg13_lv_pmos w=18u l=4u ng=2 $ one unit of XPB, IB/2
+XSA xsa da vdd vdd sg13_lv_pmos w=9u l=2u ng=2 $ one unit of XPA, IA/27
+XSAC sa vcasa xsa vdd sg13_lv_pmos w=16u l=0.35u ng=4 $ holds V_SD of XSA at that of XPA
+XSB xsb db vdd vdd sg13_lv_pmos w=18u l=4u ng=2 $ one unit of XPB, IB/2
+XSBC sb vcasa xsb vdd sg13_lv_pmos w=16u l=0.35u ng=4 $ holds V_SD of XSB at that of XPB
 XRA1 sa a1 vss rsil w=1u l=380u $ unit, seven give about 0.2 V at tt
 XRA2 a1 a2 vss rsil w=1u l=380u $ unit
 XRA3 a2 a3 vss rsil w=1u l=380u $ unit

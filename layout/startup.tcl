@@ -27,19 +27,21 @@ proc via {x y} {
 }
 
 # Place the nMOS rows, gate contact on top only
-place XNU sg13_lv_nmos 5.0 1.3 w 0.5 l 5 topc 1 botc 0
+place XNU sg13_hv_nmos 3.0 1.29 w 1 l 1 topc 1 botc 0
 place XND2 sg13_lv_nmos 14.3 1.3 w 0.15 l 10 topc 1 botc 0
 place XND1 sg13_lv_nmos 11.6 2.6 w 0.15 l 20 topc 1 botc 0
 
 # Place the pMOS row, gate contact below only, gate strips level at y = 4.9
-place XPD2 sg13_lv_pmos 6.0 5.255 w 0.3 l 2.4 topc 0 botc 1
+place XPD2 sg13_lv_pmos 6.0 5.355 w 0.5 l 2.4 topc 0 botc 1
 place XPD1 sg13_lv_pmos 11.2 7.105 w 4 l 2 topc 0 botc 1
 place XPU sg13_lv_pmos 15.8 5.355 w 0.5 l 4 topc 0 botc 1
 
 # Draw the vss rail over a substrate strip
+# Stop the strip short of XNU, because thin-oxide active must keep 0.27 um
+# from the thick-oxide marker.
 wire metal1 0 0 22.4 0.5
-wire psd 0.3 0.1 22.1 0.4
-wire psc 0.37 0.17 22.03 0.33
+wire psd 4.4 0.1 22.1 0.4
+wire psc 4.47 0.17 22.03 0.33
 
 # Draw the vdd rail over an n-well tie, and one well for every pMOS
 wire nwell 4.1 4.85 18.5 10.5
@@ -48,7 +50,7 @@ wire nsd 4.4 9.9 18.2 10.2
 wire nsc 4.47 9.97 18.13 10.13
 
 # Drop the nMOS sources to vss
-wire metal1 7.56 0.4 7.82 1.3
+wire metal1 3.56 0.4 3.82 1.2
 wire metal1 19.39 0.4 19.65 1.2
 wire metal1 21.69 0.4 21.95 2.5
 
@@ -87,13 +89,13 @@ wire metal1 8.63 1.12 9.21 1.28
 via 8.63 1.2
 via 8.63 3.95
 wire metal2 8.48 1.2 8.78 3.95
-wire metal1 4.16 5.27 4.74 5.43
-via 4.16 5.35
+wire metal1 4.16 5.3 4.74 5.6
+via 4.16 5.45
 via 4.16 3.95
-wire metal2 4.01 3.95 4.31 5.35
-via 3.2 1.675
+wire metal2 4.01 3.95 4.31 5.45
+via 3.2 1.915
 via 3.2 3.95
-wire metal2 3.05 1.675 3.35 3.95
+wire metal2 3.05 1.915 3.35 3.95
 
 # Connect net sb: XNU and XPU drains
 wire metal1 1.86 1.055 2.44 1.355

@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+# gm*R mismatch by device group
+
+import concurrent.futures
+import datetime
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools import mismatch  # noqa: E402
+from tools.mismatch import MismatchError  # noqa: E402
+
+CONFIG = pathlib.Path("signoff/cgm_bias.toml")
+BENCH = "gmr"
+FIGURE = "gmr_mean"
+ROW = "gmr_mismatch"
+CORNER = "tt"
+SAMPLES = 30
+BUILD = pathlib.Path("build/mismatch")
+DOC = pathlib.Path("doc/mismatch.rst")
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+WHOLE = "whole"
+INCLUDED = re.compile(r"\{root\}/([\w./-]+)")
+
+# Each signoff sim below gets one core, and the gm*R bench runs its ngspice
+# decks one after the other, so this is the number of ngspice processes.
+PARALLEL = 3
+
+
+def bench_entry(config):
+    for entry in config.get("bench", []):
+        if entry.get("name") == BENCH and "command" in entry:
+            return entry
+    raise MismatchError(f"{CONFIG} has no command bench {BENCH}")
+
+
+def sources(config):
+    library = config["library"]
+    files = [pathlib.Path(library["schematic"].replace("{cell}", cell)) for cell in library["cells"]]
+
+    # add the bench script and the files it includes from the project
+    scripts = [pathlib.Path(word) for word in bench_entry(config)["command"].split() if word.endswith(".py")]
+    if len(scripts) != 1:
+        raise MismatchError(f"the command of bench {BENCH} names {len(scripts)} Python scripts, not one")
+    files.append(scripts[0])
+    text = scripts[0].read_text()
+    files += [pathlib.Path(name) for name in INCLUDED.findall(text)]
+
+    files = list(dict.fromkeys(files))
+    if missing := [str(path) for path in files if not path.is_file()]:
+        raise MismatchError(f"missing files: {', '.join(missing)}")
+    return scripts[0], files
+
+
+def configuration(text, config, folder, script):
+    # Point the schematics and the bench script at the copies. The limits
+    # stay included from the project, so the row and its seeds are the same.
+    schematic = config["library"]["schematic"]
+    command = bench_entry(config)["command"]
+    changes = {
+        f'"{schematic}"': f'"{folder}/{schematic}"',
+        f'"{command}"': '"' + command.replace(str(script), f"{folder}/{script}") + '"',
+    }
+    for old, new in changes.items():
+        if text.count(old) != 1:
+            raise MismatchError(f"{CONFIG} holds {old} {text.count(old)} times, not once")
+        text = text.replace(old, new)
+
+    # check the copy
+    copied = tomllib.loads(text)
+    if copied["library"]["schematic"] != f"{folder}/{schematic}" or str(folder) not in bench_entry(copied)["command"]:
+        raise MismatchError(f"the copy of {CONFIG} does not point at {folder}")
+    return text
+
+
+def prepare(name, files, silenced, config_text, config, script):
+    folder = BUILD / name
+    shutil.rmtree(folder, ignore_errors=True)
+
+    # copy the circuit with mm_ok=0 outside the group
+    for path in files:
+        targets = [(device.subcircuit, device.name) for device in silenced if device.source == str(path)]
+        target = folder / path
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(mismatch.silence(path.read_text(), targets, str(path)))
+
+    # copy the bench's helpers and the configuration
+    shutil.copytree("tools", folder / "tools", ignore=shutil.ignore_patterns("__pycache__"))
+    (folder / CONFIG.name).write_text(configuration(config_text, config, folder, script))
+
+
+def simulate(name):
+    folder = BUILD / name
+    command = ["signoff", "sim", str(folder / CONFIG.name), BENCH, "--corner", CORNER, "--samples", str(SAMPLES),
+               "--schematic", "-j", "1", "--out", str(folder / "signoff")]
+    print(f"mismatch: {name}: started {SAMPLES} samples at {CORNER}", flush=True)
+    start = time.monotonic()
+    with open(folder / "sim.log", "w") as log:
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+
+    # signoff sim exits with 1 where a row is missed, so the figures decide
+    if done.returncode not in (0, 1):
+        raise MismatchError(f"{name}: signoff sim exited with {done.returncode}, see {folder}/sim.log")
+    spec = folder / "signoff" / "spec"
+    values = mismatch.read_samples(spec / BENCH, FIGURE, SAMPLES)
+    spread = mismatch.sigma_over_mean(values)
+    reported = mismatch.read_statistic(spec / "values.csv", ROW, SAMPLES)
+    if not math.isclose(spread, reported, rel_tol=1e-6):
+        raise MismatchError(f"{name}: {FIGURE} gives sigma/mean {spread:.6g}, signoff reports {reported:.6g}")
+    print(f"mismatch: {name}: sigma/mean {100 * spread:.3f}% after {time.monotonic() - start:.0f} s", flush=True)
+    return spread
+
+
+def percent(value):
+    # Print a share below 0.1% as such, so that no figure reads as zero.
+    return f"{100 * value:.1f}" if value >= 5e-4 else "below 0.1"
+
+
+def table(spreads):
+    whole = spreads[WHOLE]
+    parts = mismatch.shares({group.name: spreads[group.name] for group in mismatch.GROUPS}, whole)
+    rows = [(group.label, f"{100 * spreads[group.name]:.3g}", percent(parts[group.name])) for group in mismatch.GROUPS]
+    rows.append(("Sum of groups", "", percent(sum(parts.values()))))
+    rows.append(("Whole circuit, nothing silenced", f"{100 * whole:.3g}", ""))
+    return rows
+
+
+def document(rows, whole, minutes):
+    today = datetime.date.today().isoformat()
+    title = "gm·R mismatch by device group"
+    lines = [
+        title,
+        "=" * len(title),
+        "",
+        f"This table is generated by ``make mismatch`` on the schematic, run on {today}. Every run takes {SAMPLES} "
+        f"fixed-seed Monte Carlo samples of the gmr testbench at {CORNER} (seeds 1 to {SAMPLES}). With every device "
+        f"drawing mismatch, the whole circuit gives σ/mean = {100 * whole:.3g}% of gmr_mean, the figure of the "
+        f"{ROW} row.",
+        "",
+        "For each group, the run simulates a copy of the circuit under build/mismatch in which mm_ok=0 is set on "
+        "every device outside the group. Only the group's own devices then draw mismatch. Each run is an independent "
+        f"set of samples, and each σ is known to about ±13% at {SAMPLES} samples. The shares of the whole circuit's "
+        "variance therefore add up to 100% only within that spread.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 50 16 20",
+        "",
+        "   * - Group",
+        "     - σ/mean (%)",
+        "     - Share of variance (%)",
+    ]
+    for row in rows:
+        lines += [f"   * - {row[0]}", *(f"     - {cell}" if cell else "     -" for cell in row[1:])]
+    lines += [
+        "",
+        "The groups are chosen by subcircuit and instance name in tools/mismatch.py, and added units fall into "
+        "their group. A device that falls in no group or in two stops the run, as does a sample that gives no "
+        f"{FIGURE}. Rerun ``make mismatch`` after you resize a device. This run took {minutes:.0f} minutes with "
+        f"{PARALLEL} ngspice processes at once.",
+        "",
+    ]
+    DOC.write_text("\n".join(lines))
+
+
+def main():
+    os.chdir(ROOT)
+    start = time.monotonic()
+
+    # find the devices and their groups
+    config_text = CONFIG.read_text()
+    config = tomllib.loads(config_text)
+    script, files = sources(config)
+    drawn, plain = mismatch.kit_models(KIT)
+    devices = mismatch.inventory({str(path): path.read_text() for path in files}, drawn, plain)
+    members = mismatch.assign(devices)
+    print(f"mismatch: {len(devices)} instance lines of devices with mismatch draws in {len(files)} files")
+    for group in mismatch.GROUPS:
+        count = len(members[group.name])
+        print(f"mismatch: {group.name:<13} {count:3d} instance line{'s' * (count != 1)}  {group.label}")
+
+    # make one copy a group and one of the whole circuit
+    runs = {WHOLE: []} | {group.name: [device for device in devices if device not in members[group.name]]
+                          for group in mismatch.GROUPS}
+    for name, silenced in runs.items():
+        prepare(name, files, silenced, config_text, config, script)
+    print(f"mismatch: {len(runs)} copies under {BUILD}, running {PARALLEL} at a time")
+
+    # run the samples
+    spreads, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        futures = {pool.submit(simulate, name): name for name in runs}
+        for future in concurrent.futures.as_completed(futures):
+            name = futures[future]
+            try:
+                spreads[name] = future.result()
+            except (MismatchError, OSError) as error:
+                print(f"mismatch: {name}: FAILED: {error}", flush=True)
+                failures.append(name)
+    if failures:
+        print(f"mismatch: {len(failures)} of {len(runs)} runs failed ({', '.join(sorted(failures))}), no table written")
+        return 1
+
+    # print and keep the table
+    rows = table(spreads)
+    minutes = (time.monotonic() - start) / 60
+    print(f"\n{'Group':<50} {'sigma/mean %':>12} {'share %':>8}")
+    for row in rows:
+        print(f"{row[0]:<50} {row[1]:>12} {row[2]:>8}")
+    document(rows, spreads[WHOLE], minutes)
+    print(f"\nmismatch: wrote {DOC} after {minutes:.1f} minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MismatchError as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        sys.exit(1)
