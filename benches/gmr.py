@@ -20,8 +20,10 @@ SATURATED = [
     *(f"xdut.xcore.xreplica.{name}.nsg13_lv_nmos" for name in ("xma1", "xmc1", "xmb1", "xns")),
     *(f"xdut.xcore.xreplica.{name}.nsg13_lv_pmos" for name in ("xpa", "xpac", "xpb", "xpbc", "xpc", "xpcc", "xpi", "xpic", "xsa", "xsb", "xsac", "xsbc")),
     *(f"xdut.xdist.{name}{k}.nsg13_lv_pmos" for name in ("xp", "xc") for k in range(1, SLICES + 1)),
-    *(f"xdut.xcore.xamp.{name}.nsg13_lv_pmos" for name in ("xtail", "xin_pos", "xin_neg", "xsource")),
-    *(f"xdut.xcore.xamp.{name}.nsg13_lv_nmos" for name in ("xload_out", "xdrive")),
+    *(f"xdut.xcore.xamp.{name}.nsg13_lv_pmos" for name in ("xtail", "xsource")),
+    *(f"xdut.xcore.xamp.{name}{k}.nsg13_lv_pmos" for name in ("xin_pos", "xin_neg") for k in range(1, 5)),
+    *(f"xdut.xcore.xamp.xload_out{k}.nsg13_lv_nmos" for k in range(1, 3)),
+    "xdut.xcore.xamp.xdrive.nsg13_lv_nmos",
 ]
 
 # Lock window, half to twice nominal IB (21 uA at tt, 27 C, 1.2 V on the schematic)

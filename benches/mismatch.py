@@ -113,7 +113,11 @@ def simulate(name):
         raise MismatchError(f"{name}: signoff sim exited with {done.returncode}, see {folder}/sim.log")
     spec = folder / "signoff" / "spec"
     values = mismatch.read_samples(spec / BENCH, FIGURE, SAMPLES)
-    spread = mismatch.sigma_over_mean(values)
+    spread = mismatch.resolved_spread(values)
+    if spread is None:
+        print(f"mismatch: {name}: every sample printed {FIGURE} = {values[0]:.6g}, a spread below the printed resolution",
+              flush=True)
+        return None
     reported = mismatch.read_statistic(spec / "values.csv", ROW, SAMPLES)
     if not math.isclose(spread, reported, rel_tol=1e-6):
         raise MismatchError(f"{name}: {FIGURE} gives sigma/mean {spread:.6g}, signoff reports {reported:.6g}")
@@ -128,8 +132,16 @@ def percent(value):
 
 def table(spreads):
     whole = spreads[WHOLE]
-    parts = mismatch.shares({group.name: spreads[group.name] for group in mismatch.GROUPS}, whole)
-    rows = [(group.label, f"{100 * spreads[group.name]:.3g}", percent(parts[group.name])) for group in mismatch.GROUPS]
+    if whole is None:
+        raise mismatch.MismatchError("the whole circuit gave no spread, so no share can be computed")
+    parts = mismatch.shares({group.name: spreads[group.name] for group in mismatch.GROUPS
+                             if spreads[group.name] is not None}, whole)
+    rows = []
+    for group in mismatch.GROUPS:
+        if spreads[group.name] is None:
+            rows.append((group.label, "below resolution", "below 0.1"))
+        else:
+            rows.append((group.label, f"{100 * spreads[group.name]:.3g}", percent(parts[group.name])))
     rows.append(("Sum of groups", "", percent(sum(parts.values()))))
     rows.append(("Whole circuit, nothing silenced", f"{100 * whole:.3g}", ""))
     return rows

@@ -23,10 +23,20 @@ Xkick pb kick g vss sg13_lv_nmos w=1u l=1u $ pulls pb down at power-up
 * The pair bulk is tied to vdd on purpose. The body effect raises Vsg,
 * which keeps the pair saturated at 0.1 V common mode at 125 C.
 Xtail tail pb vdd vdd sg13_lv_pmos w=35u l=2u ng=7 $ 5.5 uA, same finger as Xbias_diode
-Xin_pos n1 inp tail vdd sg13_lv_pmos w=40u l=2.5u ng=4 $ weak inversion for gm/I, area traded between offset and input-pole phase
-Xin_neg nd inn tail vdd sg13_lv_pmos w=40u l=2.5u ng=4 $ matches Xin_pos
-Xload_diode nd nd vss vss sg13_lv_nmos w=5.6u l=9u $ area for offset, gm/I about half that of the pair
-Xload_out n1 nd vss vss sg13_lv_nmos w=5.6u l=9u $ matches Xload_diode
+* The pair and the load are drawn as unit devices in ABBA order. Each unit
+* is its own instance here as well, so that every unit draws its own mismatch.
+Xin_pos1 n1 inp tail vdd sg13_lv_pmos w=10u l=2.5u $ 40u in four units, weak inversion for gm/I, area traded between offset and input-pole phase
+Xin_pos2 n1 inp tail vdd sg13_lv_pmos w=10u l=2.5u $ unit of Xin_pos
+Xin_pos3 n1 inp tail vdd sg13_lv_pmos w=10u l=2.5u $ unit of Xin_pos
+Xin_pos4 n1 inp tail vdd sg13_lv_pmos w=10u l=2.5u $ unit of Xin_pos
+Xin_neg1 nd inn tail vdd sg13_lv_pmos w=10u l=2.5u $ matches Xin_pos, four units
+Xin_neg2 nd inn tail vdd sg13_lv_pmos w=10u l=2.5u $ unit of Xin_neg
+Xin_neg3 nd inn tail vdd sg13_lv_pmos w=10u l=2.5u $ unit of Xin_neg
+Xin_neg4 nd inn tail vdd sg13_lv_pmos w=10u l=2.5u $ unit of Xin_neg
+Xload_diode1 nd nd vss vss sg13_lv_nmos w=2.8u l=9u $ 5.6u in two units, area for offset, gm/I about half that of the pair
+Xload_diode2 nd nd vss vss sg13_lv_nmos w=2.8u l=9u $ unit of Xload_diode
+Xload_out1 n1 nd vss vss sg13_lv_nmos w=2.8u l=9u $ matches Xload_diode, two units
+Xload_out2 n1 nd vss vss sg13_lv_nmos w=2.8u l=9u $ unit of Xload_out
 
 * Output stage
 Xdrive out n1 vss vss sg13_lv_nmos w=12u l=2u $ holds n1 at nd with a 15 uA load, for low systematic offset
@@ -36,7 +46,14 @@ Xsource out pb vdd vdd sg13_lv_pmos w=265u l=2u ng=53 $ 41.5 uA, covers a 35 uA 
 * Keep Xres_zero within a few kohm when Xcomp is retuned. Above 20 MHz the
 * gain flattens at a level set by gm of Xin_pos times this resistor, and at
 * 10 kohm and more the gain margin at -40 C falls below 8 dB.
-Xcomp n1 nz cap_cmim w=43u l=43u $ about 2.8 pF, servo unity gain near 1.3 MHz
+* Xcomp is six units of 17.5 um because the cmim generator stops at 30 um
+* a side. Keep the units' size and count equal to those in layout/error_amp.tcl.
+Xcomp1 n1 nz cap_cmim w=17.5u l=17.5u $ 2.8 pF in six units, servo unity gain near 1.3 MHz below the step-mirror pole
+Xcomp2 n1 nz cap_cmim w=17.5u l=17.5u $ unit of Xcomp
+Xcomp3 n1 nz cap_cmim w=17.5u l=17.5u $ unit of Xcomp
+Xcomp4 n1 nz cap_cmim w=17.5u l=17.5u $ unit of Xcomp
+Xcomp5 n1 nz cap_cmim w=17.5u l=17.5u $ unit of Xcomp
+Xcomp6 n1 nz cap_cmim w=17.5u l=17.5u $ unit of Xcomp
 Xres_zero nz out vss rppd w=1u l=25u $ 6.5 kohm, above 1/gm of Xdrive
 
 .ends error_amp

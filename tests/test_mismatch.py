@@ -268,3 +268,16 @@ def test_garbled_values_file_fails(tmp_path, text):
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(MismatchError, match="missing"):
         mismatch.read_statistic(tmp_path / "values.csv", "gmr_mismatch", 30)
+
+
+# Spread below the printed resolution
+
+def test_resolved_spread_of_identical_samples_is_none():
+    print("mismatch: 30 equal samples give no resolved spread")
+    assert mismatch.resolved_spread([3.94652] * 30) is None
+
+
+@pytest.mark.parametrize("values", [[3.9, 4.1], [4.1, 3.9]])
+def test_resolved_spread_of_unequal_samples(values):
+    print(f"mismatch: spread of {values}")
+    assert mismatch.resolved_spread(values) == pytest.approx(0.2 / 2 ** 0.5 / 4.0)

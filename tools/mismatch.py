@@ -220,6 +220,15 @@ def sigma_over_mean(values: Iterable[float]) -> float:
     return statistics.stdev(numbers) / mean
 
 
+def resolved_spread(values: Sequence[float]) -> float | None:
+    # Return None where every sample printed the same figure, because the
+    # spread is then below the printed resolution rather than zero.
+    numbers = [float(value) for value in values]
+    if len(numbers) >= 2 and len(set(numbers)) == 1:
+        return None
+    return sigma_over_mean(numbers)
+
+
 def shares(spreads: Mapping[str, float], whole: float) -> dict[str, float]:
     # The relative variances add up, so each group's share is its squared ratio.
     if not (math.isfinite(whole) and whole > 0):
