@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIG = signoff/cgm_bias.toml
+CORNERS = tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow
 
-.PHONY: test unit layout signoff pending gmr dr1 mismatch clean FORCE
+.PHONY: test unit layout signoff picture pending gmr dr1 robust crossed mismatch clean FORCE
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN = replica error_amp startup
@@ -25,6 +26,12 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/servo_core.toml
+	signoff run signoff/headroom.toml
+
+# Picture of the drawn core for the documents
+picture: layout
+	klayout -zz -r layout/picture.py -rd out=doc/servo_core_layout.png
 
 pending:
 	@echo "Open items in signoff/pending:"
@@ -35,7 +42,19 @@ gmr:
 	@grep -h "^gmr = " build/signoff/cgm_bias.sim.gmr/spec/gmr/tt/command.log
 
 dr1:
-	signoff sim $(CONFIG) sweep recover --corner tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow --at vdd=1.08,1.32
+	signoff sim $(CONFIG) sweep recover --corner $(CORNERS) --at vdd=1.08,1.32
+
+# Supply steps, dips, drops and a 1 ms ramp on the drawn core
+robust: layout
+	signoff sim $(CONFIG) supply_events slow_ramp recover --corner $(CORNERS) --at temp=-40,125
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSED = ff_1p08V_125C_rhigh,sf_m40C,sf_125C,fs_m40C,fs_125C,ff_1p32V_125C_cwcs,ss_1p08V_m40C_cbcs
+
+crossed: layout
+	signoff sim benches/crossed/cgm_bias.toml gmr loop startup --corner $(CROSSED) --at vdd=1.08,1.32 --samples 0
+	signoff sim benches/crossed/headroom.toml gmr --corner $(CROSSED) --at vdd=1.08,1.32 --samples 0
+	signoff sim benches/crossed/servo_core.toml amp_open startup_cell --corner $(CROSSED)
 
 # Break gmr_mismatch down by device group, on copies under build/mismatch
 mismatch:
