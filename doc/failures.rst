@@ -37,3 +37,28 @@ Shorter cascodes
 ----------------
 
 Cascodes of L = 0.3 µm, tried to lower their V_DSsat, made the worst headroom at ff, 125 C, 1.32 V worse (-69 mV against -58 mV). They went back to L = 0.5 µm.
+
+Cascodes out of saturation with a resistor-drop bias
+----------------------------------------------------
+
+With PC and the outputs at L = 1 µm for the output stack, the cascode of PC fell to -136 mV below V_DSsat at ff, 125 C, 1.32 V, while the mains had 85 mV to spare at ss, 125 C. The cascode bias was a diode at the mains' density plus Is times an rppd, and Is changes by a factor of 1.6 between those two corners, so the drop grew where the window was narrowest. The window of the input side of a low-voltage cascode mirror is V_SG of the main less the two V_DSsat, and it is only about 50 mV at ff, 125 C for a main in moderate inversion. PC and the outputs went to L = 1.5 µm, the cascodes went to L = 0.35 µm and twice the width, and each mirror family got its own bias line from a diode at about 2.7 times its mains' density, whose extra V_SG tracks V_DSsat. Every main and cascode now keeps 20 mV or more at every corner and end.
+
+Cascode bias that followed the supply
+-------------------------------------
+
+The first bias lines moved V_SD of the mains by 17 to 20 mV between 1.08 and 1.32 V, which halved the margin left for process and temperature. The keep-alive sinks (XNK0, gate at vdd) carried 1.0 to 1.7 µA through the bias diodes, and the short sinks' drains followed vdd. The keep-alive devices were lengthened to L = 80 µm (about 0.2 µA), and the sinks went to L = 16 µm.
+
+Bias sinks that slowed the loop
+-------------------------------
+
+Loop phase margin fell to 35° at ff, 125 C, 1.32 V once the cascode bias sinks mirrored the step-current node ni, because their 512 µm² of gate area sat on ni, a node inside the loop. The sinks now mirror a small diode of their own (XNJ), fed by a quarter-size copy of XPB. With four times the area in XND and XNS, ni still limited the margin to about 51°, so the Miller capacitor went from 1.84 to 2.8 pF. The worst margin is now about 62°.
+
+Sensed ratio that followed the supply
+-------------------------------------
+
+Supply rejection at tt fell from 38 to 30 dB when XSB went to L = 4 µm for matching while XSA stayed at L = 2 µm. The sense copies sit at V_SD = vdd - V(sa), so their unequal channel-length modulation made the sensed IA/IB ratio depend on the supply. Both sense copies now have a cascode on the trio loads' bias line (XSAC, XSBC), which holds their V_SD at that of their masters. Rejection at tt is 33.6 dB.
+
+Start-up pull-down leaking into sb
+----------------------------------
+
+The start-up cell's own testbench showed 56 to 67 nA flowing from sb through XNU at ff, 125 C, a 0.6% error in the sensed ratio. The overcurrent comparator leaves u about 0.13 V above ground at nominal IB, and the low-threshold nMOS conducted there. XNU is now a thick-oxide nMOS (1/1 µm), and XPD2 was widened to 0.5 µm so that the comparator still trips below 90 µA at the slow corner. The leak is below 4 nA at IB = 32 µA, the highest IB in normal operation.
