@@ -144,8 +144,10 @@ set track_k2 34.9
 set track_vcasa 34.3
 set cascode_top 32.8
 set load_top 26.0
+set sb_track 21.5
 set vdd_rail 15.7
 set xpa_bottom 9.845
+set xsa_track 7.5
 set xpac_bottom 2.095
 
 # Columns of the metal3 drops (x)
@@ -313,7 +315,9 @@ via 90.22 $track_k2
 wire metal1 100.7 38.35 [expr {[contact XNK2 0] + 0.13}] 38.65
 
 # Place the trio loads: cascodes in the bottom row, XPA in two halves around XSA above them
+# XSAC ends the cascode row, so its gate lands on the vcasa line of XPAC.
 mos XPAC sg13_lv_pmos 30.96 $xpac_bottom 4 0.35 108 bottom
+mos XSAC sg13_lv_pmos 111.5 $xpac_bottom 4 0.35 4 bottom
 mos XPA1 sg13_lv_pmos 2.5 $xpa_bottom 4.5 2 27 bottom
 mos XSA sg13_lv_pmos 68.0 $xpa_bottom 4.5 2 2 bottom
 mos XPA2 sg13_lv_pmos 74.0 $xpa_bottom 4.5 2 27 bottom
@@ -325,6 +329,8 @@ strap XSA {0 2} 10.8
 strap XPA2 [span 0 26] 10.8
 strap XPAC [span 1 107] 5.2
 strap XPAC [span 0 108] 3.0 $drop_da
+strap XSAC {1 3} 5.2
+strap XSAC {0 2 4} 4.1
 vline metal2 40.0 5.2 10.8
 vline metal2 100.0 5.2 10.8
 
@@ -359,7 +365,7 @@ foreach name {XPK2 XPK1} {
 }
 strap XPC [span 0 24] 25.0
 strap XPB_XPI_XSB {2 6} 25.0
-strap XPB_XPI_XSB {0 8} 23.0 $right(14)
+strap XPB_XPI_XSB {0 8} 23.0
 stack [contact XPB_XPI_XSB 4] 24.0
 via [contact XPJ 0] 25.0
 hline metal1 [contact XPB_XPI_XSB 8] [expr {[contact XPJ 0] + 0.3}] [gate_line XPJ] 0.16
@@ -368,6 +374,7 @@ hline metal1 [contact XPB_XPI_XSB 8] [expr {[contact XPJ 0] + 0.3}] [gate_line X
 mos XPCC sg13_lv_pmos 83.54 $cascode_top 4 0.35 48 top
 mos XPBC sg13_lv_pmos 150.1 $cascode_top 4 0.35 8 top
 mos XPIC sg13_lv_pmos 158.0 $cascode_top 4 0.35 4 top
+mos XSBC sg13_lv_pmos 164.0 $cascode_top 4 0.35 4 top
 mos XPJC sg13_lv_pmos 171.08 $cascode_top 4 0.35 1 top
 strap XPCC [span 1 47] 29.8
 strap XPCC [span 0 48] 31.8 $drop_vbp
@@ -375,6 +382,8 @@ strap XPBC {1 3 5 7} 29.8
 strap XPBC {0 2 4 6 8} 31.8 148.5
 strap XPIC {1 3} 29.8
 strap XPIC {0 2 4} 31.8
+strap XSBC {1 3} 29.8
+strap XSBC {0 2 4} 31.8
 via [contact XPJC 1] 29.8
 via [contact XPJC 0] 31.8
 hline metal1 [contact XPBC 8] [expr {[contact XPJC 0] + 0.365}] [gate_line XPJC] 0.16
@@ -421,13 +430,25 @@ stack $drop_vdd $vdd_rail
 stack $drop_vdd 38.395
 vline metal3 $drop_vdd $vdd_rail 38.395
 
-# Carry sa and sb up to their strings
+# Join the sense drains to their cascodes: xsa and xsb
 via2 [contact XSA 1] 10.8
-vline metal3 [contact XSA 1] 10.8 17.5
-hline metal3 [contact XSA 1] $right(13) 17.5
+vline metal3 [contact XSA 1] 10.8 $xsa_track
+hline metal3 [contact XSA 1] [contact XSAC 1] $xsa_track
+vline metal3 [contact XSAC 1] $xsa_track 5.2
+via2 [contact XSAC 1] 5.2
+vline metal2 [contact XSBC 1] 23.0 29.8
+
+# Carry sa and sb up to their strings
+via2 [contact XSAC 4] 4.1
+vline metal3 [contact XSAC 4] 4.1 17.5
+hline metal3 [contact XSAC 4] $right(13) 17.5
 vline metal3 $right(13) 17.5 [expr {$pad_y - 0.3}]
-via2 $right(14) 23.0
-vline metal3 $right(14) 23.0 [expr {$pad_y - 0.3}]
+via2 [contact XSBC 4] 31.8
+vline metal3 [contact XSBC 4] 31.8 $sb_track
+via2 [contact XSBC 4] $sb_track
+hline metal2 [contact XSBC 4] $right(14) $sb_track
+via2 $right(14) $sb_track
+vline metal3 $right(14) $sb_track [expr {$pad_y - 0.3}]
 
 # Label the ports in order
 set order 1
