@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete failing case. The table gives the fix and the test or run that covers it, with its result on the schematic from ``signoff run signoff/cgm_bias.toml`` and ``make dr1``, run on 2026-12-20. A second reading of the plan gave two more cases (R2-1 and R2-2).
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete failing case. The table gives the fix and the test or run that covers it, with its result on the first circuit's schematic from ``signoff run signoff/cgm_bias.toml`` and ``make dr1``, run on 2026-12-20. Where a later change moved a result, the cell says so and the second table below has the row. A second reading of the plan gave two more cases (R2-1 and R2-2).
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - blocks gmr_mismatch
      - Slice, diodes and trio at L = 0.6 µm, four unit instances a trio device, long-L copies, W_d = W_s/2.
      - gmr_mismatch and slice_mismatch, 30 samples at tt.
-     - gm·R mismatch 2.11% σ/mean against 2% (open). Diode current variance 0.033 %² against 1.0 %².
+     - First circuit: gm·R mismatch 2.11% σ/mean against 2%, diode current variance 0.033 %². After M-1, 1.42% and 0.056 %² on the extracted core.
    * - DR-5
      - tt: the diodes ran at a lower current density than MC, so slice gm fell 6%.
      - blocks function_tt
@@ -54,22 +54,148 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - eats loop_pm
      - sa and sb have equal rsil strings and equal amplifier inputs, so their RC products are equal. The poles on the IA side were not placed by hand, and the loop gain is measured instead.
      - loop_pm, with the loop broken at ga by voltage and current injection.
-     - Unity gain at 1.4 to 2.8 MHz, phase margin 62.3 degrees or more.
+     - First circuit: unity gain at 1.4 to 2.8 MHz, phase margin 62.3 degrees or more. With the 2.8 pF Miller capacitor, 65.7 degrees or more on the extracted core.
    * - DR-8
      - 1 MHz: the 20 kΩ gate resistor alone gives about 40 pA/√Hz at the slice.
      - stretch only
      - None within the locked rows. The row is printed unmet with its best figure.
      - noise stretch row.
-     - 108 to 142 pA/√Hz, above the plan's estimate of 43 pA/√Hz. The difference has not been broken down yet (open).
+     - 106 to 138 pA/√Hz on the extracted core, above the plan's estimate of 43 pA/√Hz. The difference has not been broken down yet (open).
    * - R2-1
      - ss, -40 C, 1.08 V with rsil 12% low: the servo current rises and the mirrors may leave saturation while every row passes.
      - blocks every row at that crossing
      - The crossing is kept as a fourth corner, ss_1p08V_m40C_rlow, in the project's configuration. The gm·R bench prints the least V_DS - V_DSsat over the servo, mirror and amplifier devices, held at zero or more by the project row headroom. At that corner the start-up failed, because the cascode bias came from Is alone and the servo rested with its trio drains at ground. A sink of about 1.4 µA (XNK0) now keeps the cascode bias alive.
      - Every row at ss_1p08V_m40C_rlow, the headroom row at every corner and end, ``make dr1``.
-     - At the crossing gm·R is 3.880 (-1.99% worst against typical), headroom 34 mV, phase margin 71.7 degrees, start-up met. Headroom is negative at 125 C. On ff the cascode of PC leaves saturation (-58 mV at 1.32 V, -21 mV at 1.08 V). At ss_1p08V_m40C_rlow, 125 C, 1.08 V a distribution output cascode does (-32 mV). Both are open.
+     - At the crossing gm·R is 3.880 (-1.99% worst against typical), headroom 34 mV, phase margin 71.7 degrees, start-up met. Headroom is negative at 125 C. On ff the cascode of PC leaves saturation (-58 mV at 1.32 V, -21 mV at 1.08 V). At ss_1p08V_m40C_rlow, 125 C, 1.08 V a distribution output cascode does (-32 mV). Both were fixed by the resizing in DR-10.
    * - R2-2
      - ±10% supply: the trio drains at VDD - V_SG move the slice current by ±1.4 to 2%, so supply rejection is 14 to 17 dB.
      - stretch only
      - Not fixed. At tt the effect is small because the slice current at fixed gm moves by about 0.15% for 0.1 V of drain voltage there. At ss_1p08V_m40C_rlow the trio drains sit at 0.39 V, close to V_DSsat, and the servo's vc moves 59 mV for each volt of supply. Feeding the amplifier or XNK0 from a clean supply did not change this, which points at the trio drains.
      - psrr stretch row at every corner.
-     - 38.2 dB at tt and 40.7 dB at ff, but 29.3 dB at ss_1p08V_m40C and 18.3 dB at ss_1p08V_m40C_rlow (open).
+     - First circuit: 38.2 dB at tt and 40.7 dB at ff, but 29.3 dB at ss_1p08V_m40C and 18.3 dB at ss_1p08V_m40C_rlow. Attempts since then are in DR-9a (open).
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+A second review read the first circuit as built and the plan for closing the corners and drawing the servo core. Its findings (DR-9 to DR-13 and DR-17), the mismatch breakdown and the crossed corners are below. Unless a row says otherwise, results come from ``make signoff`` on the extracted replica, error amplifier and start-up with the schematic distribution and local diodes (``signoff/cgm_bias.toml``), the drawn cells alone (``signoff/servo_core.toml``) and the schematic margins (``signoff/headroom.toml``), all run on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 20 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - M-1
+     - tt, 30 samples: gm·R mismatch 2.11% σ/mean, 60% of the variance from the trio and 27% from the step-current path.
+     - blocks gmr_mismatch
+     - MA and MC at six units each (IA = 13.5 IB keeps MA at nine times MB's density), XND and XNS at 32/8 µm, XPB, XPI and XSB at L = 4 µm, the delivered current kept at MC's density by 12 master units against 8 output units.
+     - ``make mismatch`` (by group, on the schematic, in doc/mismatch.rst) and the gmr_mismatch row.
+     - Trio 1.63 to 1.28%, step path 1.09 to 0.55%, sense 0.56 to 0.58%. gmr_mismatch 1.42% on the extracted core. Supply current 0.525 mA.
+   * - DR-9
+     - ss_1p08V_m40C_rlow, 125 C, 1.08 V: an nMOS cascode on the trio drains does not fit, and the trio drains follow the supply.
+     - psrr (stretch)
+     - No trio cascode. Four attempts on the supply term, each keeping every device saturated, are listed in the next row.
+     - psrr stretch row, supply_events at 1.2 V.
+     - 18.2 dB at ss_1p08V_m40C_rlow (open). A step from 1.2 to 1.1 V there moves the slice current by 2.0% with every device saturated, so the trio drains, not the cascodes, cause it.
+   * - DR-9a
+     - Attempts on supply rejection at 10 kHz.
+     - psrr (stretch)
+     - (1) Amplifier and XNK0 fed from a clean supply: no change. (2) XPA 12% wider, trio drains 10 to 20 mV higher: 18.3 to 17.9 dB at ss_1p08V_m40C_rlow. (3) Cascodes on both sense copies: tt 30.1 to 33.6 dB, ss 25.4 to 27.3 dB, ff 30.3 to 34.0 dB, ss_1p08V_m40C_rlow 17.9 to 18.3 dB, kept. (4) Output and XPC cascodes at L = 1 µm: tt 34.4 dB, ss_1p08V_m40C_rlow 18.7 dB, but headroom -38 mV, reverted.
+     - psrr stretch row at the four corners.
+     - 33.3, 27.1, 33.8 and 18.2 dB at tt, ss, ff and ss_1p08V_m40C_rlow on the extracted core (open).
+   * - DR-10
+     - 125 C: the cascode of XPC (ff, -58 mV) and an output cascode (ss_1p08V_m40C_rlow, 1.08 V, -32 mV) leave saturation.
+     - blocks the headroom row
+     - XPC and the outputs at L = 1.5 µm, cascodes at L = 0.35 µm and twice the width, XPA 12% wider. Two bias lines, one for the trio loads and the step copy (vcasa) and one for XPC and the outputs (vcasp), each from a diode at about 2.7 times its mains' density.
+     - headroom row at every corner and end, on the schematic.
+     - 20.7 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 55 mV.
+   * - DR-11
+     - Every bench took IB from a probe inside the replica, which extraction renames.
+     - every row unmeasured
+     - Lock and IB come from sb over a bench copy of the sense string (benches/sense_copy.sp). The headroom row runs in its own schematic configuration.
+     - Every row of the specification on the extracted core.
+     - All binding rows measured and met except model_agreement, which has no model yet.
+   * - DR-12
+     - A fault patch to a drawn cell's schematic alone only shows as an LVS mismatch.
+     - faults check
+     - The Miller capacitor fault patches circuits/error_amp.sp and layout/error_amp.tcl together and rebuilds with ``make layout``. The layout fault patches layout/startup.tcl alone.
+     - faults check in both configurations.
+     - The Miller fault fails loop_pm at all 16 points (15.1° worst). The start-up wiring fault fails LVS.
+   * - DR-13
+     - A 35 µm cmim is clamped to 30 µm by Magic's generator.
+     - fails LVS or loop_pm
+     - Xcomp is six 17.5 µm units in both the schematic and the layout, 2.8 pF.
+     - LVS of error_amp, loop_pm on the extracted core.
+     - LVS match, loop_pm 65.7° or more.
+   * - DR-17
+     - The model's block benches cannot reach vc or the trio drains inside a drawn replica.
+     - model_agreement unmeasured
+     - vc and da are ports of the drawn replica, beside vbp and db.
+     - replica_cell on the extracted replica alone.
+     - One crossing of sa - sb at tt, ss and ff (ga 0.570, 0.610 and 0.573 V).
+   * - X-1
+     - Crossed corners of the specification's ranges (next table).
+     - every row
+     - None needed for the binding rows. The start-up cell's leak at IB = 32 µA is listed (X-2).
+     - ``make crossed``, each block's shortest bench on the drawn core.
+     - Binding rows met at every crossing.
+   * - X-2
+     - sf, 125 C and ff with high rsil, 125 C: the overcurrent comparator starts to conduct at IB = 32 µA and leaks 15.8 and 15.3 nA into sb.
+     - project row
+     - Not fixed. In the servo, IB at these crossings is 17 to 23 µA, and gm·R is within 2.8% of typical there. The comparator's trip point follows vdd and nMOS strength, so a trip window from 32 to 90 µA does not fit sf and fs together.
+     - startup_cell at the crossings.
+     - Listed in signoff/pending.
+   * - R-1
+     - Robustness on the drawn core: 1 µs and 1 ms ramps, ±100 mV steps, a 5 µs dip to 0.5 V, a 20 µs drop to 0 V, and a start from ga at the supply.
+     - every row
+     - None needed.
+     - ``make robust`` at the four corners and both temperature ends.
+     - Every case relocked, and the slice current came back to within 0.0001% of its settled value. A -100 mV step from 1.08 V (to 0.98 V, below the range) moved it by up to 11.8% at ss_1p08V_m40C_rlow, 125 C while it lasted.
+
+Crossed corners, from ``make crossed`` on the drawn core (each figure is the worst at that corner over 1.08 and 1.32 V, and over both temperature ends where the row asks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm·R deviation (%)
+     - Loop phase margin (°)
+     - Least headroom (mV, schematic)
+     - Amplifier gain (dB)
+     - Start-up leak at 32 µA (nA)
+   * - ff, high rsil, 125 C, 1.08 V
+     - +2.77
+     - 66.1
+     - 18.3
+     - 62.2
+     - 15.3
+   * - sf, -40 and 125 C
+     - -1.52
+     - 66.3
+     - 23.1
+     - 61.9
+     - 15.8
+   * - fs, -40 and 125 C
+     - +1.68
+     - 67.9
+     - 26.5
+     - 64.0
+     - 8.4
+   * - ff with wcs cmim, 125 C, 1.32 V
+     - +1.74
+     - 69.8
+     - 28.3
+     - 64.5
+     - 4.0
+   * - ss with bcs cmim, -40 C, 1.08 V
+     - -1.96
+     - 63.9
+     - 20.7
+     - 66.5
+     - 0.0
+
+The slow-MOS, low-rsil crossing stays a corner of the project's configuration (ss_1p08V_m40C_rlow). Start-up settled within 1% before the ramp ended at every crossing.

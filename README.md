@@ -2,25 +2,30 @@
 
 meigar is a constant-gm bias generator with eight-way bias distribution, built as a hard IP block on IHP SG13G2 for a four-element sub-6 GHz MIMO receiver. It biases the eight nMOS slices of the receiver's vector modulators so that the transconductance of every slice times an rsil reference resistor, gm·R, stays at 4.0 from -40 to 125 C and from 1.08 to 1.32 V. The receiver's conversion gain is proportional to gm times a feedback resistor, so a constant gm·R holds that gain.
 
-A replica-transconductor servo sets gm. Three copies of the slice device (MA, MC, MB) sit at gate voltages vc + ΔV/2, vc and vc - ΔV/2. The step ΔV is made by a copy of half of MB's current (Is) flowing through a string of eight rsil units. The error amplifier drives the top of the string (ga) until the currents of MA and MB stand in the ratio r = 9, which it senses as two equal voltages on ground-referred rsil resistors. The secant transconductance is then fixed by ratios alone,
+A replica-transconductor servo sets gm. Three copies of the slice device (MA, MC, MB) sit at gate voltages vc + ΔV/2, vc and vc - ΔV/2. The step ΔV is made by a copy of half of MB's current (Is) flowing through a string of eight rsil units. The error amplifier drives the top of the string (ga) until the current densities of MA and MB stand in the ratio r = 9, which it senses as two equal voltages on ground-referred rsil strings. MA has six units and MB four, so IA = 13.5 IB at lock. The secant transconductance of a four-unit replica is then fixed by ratios alone,
 
     gm_replica = (r - 1) · Ns / R_step,    Ns = IB/Is = 2,
 
-and the centre device MC carries the slice's current density. Low-voltage cascode mirrors copy MC's current to a diode beside each slice, whose gate voltage biases the slice. MC's load PC and the cascode bias sit in the replica block, so the distribution block holds only the eight cascoded outputs.
+and the centre device MC (six units) carries the slice's current density. Low-voltage cascode mirrors copy MC's current to a diode beside each slice, whose gate voltage biases the slice. The outputs copy 8 of the 12 units of MC's load XPC, so the diodes (4 units) run at MC's density exactly.
 
-The start-up circuit acts on the sense node sb rather than on ga. It lifts sb while IB is near zero and pulls it down above about three times nominal IB, so the amplifier itself moves ga and the two never drive ga against each other. The upper threshold sits at three rather than two times nominal because IB reaches 1.5 times nominal in normal operation at slow MOS with low rsil.
+Each mirror family has its own cascode bias line. A diode at about 2.7 times the mains' density sets the cascode gates, so the mains' V_SD tracks their V_DSsat over process and temperature: vcasa serves the trio loads, the step-current copy and the two sense copies, and vcasp serves XPC and the eight outputs. The sense copies are cascoded too, so the sensed ratio does not depend on their drain voltage.
+
+The start-up circuit acts on the sense node sb rather than on ga. It lifts sb while IB is near zero and pulls it down far above nominal IB, so the amplifier itself moves ga and the two never drive ga against each other. Its pull-down is a thick-oxide nMOS, which stays off with its gate a little above ground at ff, 125 C.
 
 ```
- vdd ──┬──────────┬──────────┬────────────────────────────┐
-       PA (18u)   PC (8u)    PB (2u)   cascoded pMOS loads  │ vbp, vcasp
-       │ IA       │ Ic       │ IB                           ├──► 8 cascoded outputs ──wire──► local diode k ──► vbias_k
-       MA         MC         MB        replica trio, 4 x 2/0.6 each
-  ga ──┘    vc ───┘   gb ────┘
+ vdd ──┬──────────┬───────────┬─────────────────────────────┐
+       XPA (27u)  XPC (12u)   XPB (2u)   cascoded pMOS loads  │ vbp, vcasp
+       │ IA       │ Ic        │ IB                            ├──► distribution: 8 cascoded outputs (8u each) ──wire──► local diode k ──► vbias_k
+       MA (6)     MC (6)      MB (4)     replica trio, units of 2/0.6
+  ga ──┘    vc ───┘   gb ─────┘
   ga ─4R─ vc ─4R─ gb ──► Is = IB/2, sunk by an nMOS mirror
   ▲
-  error amplifier ◄── sa = IA/18 · 7R,  sb = IB/2 · 7R
+  error amplifier ◄── sa = IA/27 · 7R,  sb = IB/2 · 7R
   ▲
-  start-up: lifts sb while IB is near zero, pulls sb down above about 3x nominal IB
+  start-up: lifts sb while IB is near zero, pulls sb down far above nominal IB
+
+ drawn cells: replica (trio, loads, strings, bias lines, sense copies), error_amp, startup
+ schematic:   servo_core (wiring of the three drawn cells), distribution, local diodes, wires
 ```
 
 ## Ports
@@ -38,60 +43,104 @@ The start-up circuit acts on the sense node sb rather than on ga. It lifts sb wh
 | Slice device | sg13_lv_nmos, 16 µm as 8 fingers of 2 µm, L = 0.6 µm, drain at 0.6 V |
 | Slice gate network | rppd of about 20 kΩ from vbias_k, cmim of about 0.5 pF from a 50 Ω source |
 | Local diode | sg13_lv_nmos, 8 µm as 4 fingers of 2 µm, L = 0.6 µm, beside its slice |
-| Delivered current | 81 µA a diode at tt, 27 C, 1.2 V; the slice carries twice that |
+| Delivered current | 82 µA a diode at tt, 27 C, 1.2 V; the slice carries twice that |
 | Reference resistor R | rsil, w = 1 µm, l = 376 µm (about 2.6 kΩ at tt) |
 | Distribution wire | up to 1 mm, modelled by the kit's Rparasitic (100 Ω) and cparasitic (0.2 pF) |
 
+## Drawn servo core
+
+The replica, the error amplifier and the start-up are drawn with batch Magic scripts (layout/) from the kit's device generators, and `servo_core.sp` wires the three cells together. The scripts are the source: `make layout` draws the GDS afresh, and no GDS is committed.
+
+| Cell | Size (µm) | Contents |
+|---|---|---|
+| replica | 180.6 × 116.9 | trio in common centroid (16 units and two dummies in one row), 22 rsil units and two dummies in one interleaved array (sense A and B alternating, the step string beside them), XND and XNS interdigitated, loads and copies in two pMOS groups |
+| error_amp | 258.1 × 37.4 | input pair ABBAABBA, mirror load ABBA, Miller capacitor as six 17.5 µm cmim units, snaked 545 µm rppd |
+| startup | 22.4 × 10.5 | two detectors and the thick-oxide pull-down |
+
+![Drawn servo core: replica, error amplifier and start-up](doc/servo_core_layout.png)
+
+The picture is made by `make picture` (layout/picture.py) from the GDS that `make layout` builds.
+
 ## Results
 
-The figures below come from `signoff run signoff/cgm_bias.toml` on the schematic (no layout is drawn yet), run on 2026-12-20. Every corner row also runs at a fourth corner, ss_1p08V_m40C_rlow (slow MOS with low rsil), which the project adds to the three locked ones.
+The figures below come from `make signoff`, run on 2026-12-20. Rows marked "extracted core" simulate the extracted replica, error amplifier and start-up, with the distribution, the local diodes and their wire loads from the schematic, as the sign-off configuration `signoff/cgm_bias.toml` sets. Every corner row also runs at a fourth corner, ss_1p08V_m40C_rlow (slow MOS with low rsil), which the project adds to the three locked ones.
 
-| Row | Limit | At tt, 27 C, 1.2 V | Worst over corners | Status |
-|---|---|---|---|---|
-| gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.004 | 3.935 (ss_1p08V_m40C) | met |
-| gm·R deviation from tt | ±4% | -0.84% to +0.51% at the supply and temperature ends | -1.99% (ss_1p08V_m40C_rlow, -40 C, 1.32 V) | met |
-| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 2.11%, 30 samples | | missed, open |
-| Diode current mismatch, pooled variance | at most 1.0 %² | 0.033 %², 30 samples | | met |
-| Loop phase margin, eight slices loaded | at least 55° | 63.9° to 68.6° at the ends | 62.3° (ff, 125 C, 1.32 V) | met |
-| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0 µs (settled before the ramp ends) | 0.44 µs (ss_1p08V_m40C_rlow, 125 C) | met |
-| Supply current less delivered current | at most 0.6 mA | 0.392 mA | | met |
-| Model against transistors | at most 1 pp | | | not built, open |
-| Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 118 pA/√Hz | 142 pA/√Hz | missed |
-| Supply rejection at 10 kHz (stretch) | at least 34 dB | 38.2 dB | 18.3 dB (ss_1p08V_m40C_rlow) | missed at the slow corners |
+| Row | Limit | At tt, 27 C, 1.2 V | Worst over corners | Source | Status |
+|---|---|---|---|---|---|
+| gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.013 | 3.948 (ss_1p08V_m40C), 4.060 (ff_1p32V_125C) | extracted core | met |
+| gm·R deviation from tt | ±4% | -0.86% to +0.89% at the supply and temperature ends | -2.02% (ss_1p08V_m40C_rlow, -40 C, 1.32 V), +1.74% (ff, 125 C) | extracted core | met |
+| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.42%, 30 samples | | extracted core | met |
+| Diode current mismatch, pooled variance | at most 1.0 %² | 0.056 %², 30 samples | | extracted core | met |
+| Loop phase margin, eight slices loaded | at least 55° | 67.0° to 72.3° at the ends | 65.7° (ff, 125 C, 1.32 V) | extracted core | met |
+| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0 µs (settled before the ramp ends) | 0.05 µs (ss_1p08V_m40C_rlow, 125 C) | extracted core | met |
+| Supply current less delivered current | at most 0.6 mA | 0.525 mA | | extracted core | met |
+| Model against transistors | at most 1 pp | | | | not built, open |
+| Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 117 pA/√Hz | 138 pA/√Hz (ff_1p32V_125C) | extracted core | missed |
+| Supply rejection at 10 kHz (stretch) | at least 34 dB | 33.3 dB | 18.2 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
 
-The project adds rows of its own. The sense level at ss_1p08V_m40C is 0.164 V (at most 0.3 V), and the highest sense level at any corner and end is 0.305 V (at most 0.35 V, the amplifier's checked input range). The least V_DS - V_DSsat over the servo, mirror and amplifier devices is 97 mV at tt, -40 C and 1.0 mV at tt, 125 C, 1.32 V, but negative at 125 C on ff and on ss_1p08V_m40C_rlow, worst -58 mV at ff, 125 C, 1.32 V (open). The error amplifier has 64.0 to 66.7 dB of open-loop gain and a random offset of 0.47 mV σ. A closed-loop step at ga settles with no growth.
+The project adds rows of its own:
 
-Every bench that measures the locked circuit first confirms lock, with sa - sb within 2 mV and IB between half and twice its nominal 21 µA, and reports no figure otherwise. Operating points come from a transient that ramps the supply.
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| Sense level at ss_1p08V_m40C | at most 0.3 V | 0.158 V | extracted core |
+| Highest sense level, every corner and end | at most 0.35 V | 0.297 V (ss_1p08V_m40C_rlow, 125 C, 1.08 V) | extracted core |
+| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 4.5e-7 | extracted core |
+| Least V_DS - V_DSsat, servo, mirror and amplifier devices | at least 0 | 20.7 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
+| Error amplifier gain | at least 60 dB | 64.5 to 66.5 dB | extracted amplifier |
+| Error amplifier offset, σ | at most 0.7 mV | 0.40 mV, 30 samples | extracted amplifier |
+| Start-up kick into sb at IB = 0 | at least 0.5 µA | 3.3 to 4.8 µA | extracted start-up (`signoff/servo_core.toml`) |
+| Start-up leak into sb at IB = 32 µA | at most 10 nA | 4.0 nA or less | extracted start-up |
+| Start-up pull from sb at IB = 90 µA | at least 1 µA | 3.9 to 10.5 µA | extracted start-up |
+| Crossings of sa - sb, replica alone, ga from 0 to vdd | exactly 1 | 1 at tt, ss and ff | extracted replica |
+
+The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock, with sa - sb within 2 mV and IB between half and twice its nominal 21 µA, and reports no figure otherwise. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
 Every row that is not met stands in `signoff/pending` with its best figure and reason, together with the parts that are not built yet.
 
 ## Getting started
 
-You need ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command. signoff judges every row of the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen with the kit's Magic set-up, KLayout, GNU make, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command. signoff judges every row of the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To run the bias generator at typical and print gm·R of the eight slices:
 
     make gmr
 
-To run the tests that CI runs (pytest, then the whole sign-off, then the list of open items):
+To run the tests that CI runs (pytest, the list of open items, the layout drawn afresh, then the whole sign-off of every configuration):
 
     make test
 
-A whole sign-off run takes about a minute on 8 cores. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
+`make signoff` runs three configurations, each ending in its own verdict:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/cgm_bias.toml | models | every row of the specification on the extracted core, and the Miller capacitor fault |
+| signoff/servo_core.toml | analog | DRC, LVS and extraction of the three drawn cells, one testbench on each cell alone, and the start-up wiring fault |
+| signoff/headroom.toml | models | the saturation margins, on the schematic |
+
+A whole run takes about 4 minutes on 8 cores. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
 
 The IP has no logic, so the specification's items for logic (a self-checking bench, a reset test in Icarus and the stock OpenROAD flow) apply to nothing.
 
 ## Design-review runs
 
-`make dr1` sweeps ga open-loop from 0 to the supply at each locked corner, at ss_1p08V_m40C_rlow and at both supply ends, and counts the zero crossings of sa - sb. It also starts the servo with ga at the supply and checks that it recovers into lock. The results are kept in `doc/design_review.rst`.
+These make targets run outside CI. Their results are kept in `doc/design_review.rst` and `doc/mismatch.rst`.
+
+| Target | What it runs |
+|---|---|
+| `make dr1` | ga swept open-loop from 0 to the supply at the four corners and both supply ends, counting the zero crossings of sa - sb, and a start from ga at the supply |
+| `make robust` | supply steps of ±100 mV, a dip to 0.5 V, a drop to 0 V, a 1 ms ramp and a start from ga at the supply, at the four corners and both temperature ends |
+| `make crossed` | each block's shortest testbench at the crossings of the specification's ranges (fast MOS with high rsil, sf and fs, cap corners against the loop) |
+| `make mismatch` | gmr_mismatch broken down by device group, 30 samples a group on the schematic |
+| `make picture` | the picture of the drawn core in doc/ |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a file: replica, error_amp, startup, servo_core, distribution, local_diode, cgm_bias |
-| benches | ngspice decks, the gm·R command testbench and the slice load |
-| tools | raw-file reader, gm·R arithmetic, typical-header rewrite |
-| signoff | the sign-off configuration, the copy of the locked limits, the open items |
-| tests | pytest; inputs that the project writes are in tests/cases |
-| doc | design review table and design failures |
+| layout | one Magic script a drawn cell, the EXTBlock step and the picture script |
+| benches | ngspice decks, the gm·R and mismatch command testbenches, the slice load and the crossed corners |
+| tools | raw-file reader, gm·R arithmetic, typical-header rewrite, mismatch grouping |
+| signoff | the sign-off configurations, the copy of the locked limits, the open items |
+| tests | pytest; inputs that the project writes are in tests/cases, planted faults in tests/faults |
+| doc | design review table, mismatch breakdown, design failures, layout picture |
