@@ -48,7 +48,7 @@ Xsource out pb vdd vdd sg13_lv_pmos w=265u l=2u ng=53 $ 41.5 uA, covers a 35 uA 
 * 10 kohm and more the gain margin at -40 C falls below 8 dB.
 * Xcomp is six units of 17.5 um because the cmim generator stops at 30 um
 * a side. Keep the units' size and count equal to those in layout/error_amp.tcl.
-Xcomp1 n1 nz cap_cmim w=17.5u l=17.5u $ 2.8 pF in six units, servo unity gain near 1.3 MHz below the step-mirror pole
+Xcomp1 n1 nz cap_cmim w=17.5u l=17.5u $ 2.8 pF in six units, servo unity gain 0.9 to 1.8 MHz, below the step-mirror pole
 Xcomp2 n1 nz cap_cmim w=17.5u l=17.5u $ unit of Xcomp
 Xcomp3 n1 nz cap_cmim w=17.5u l=17.5u $ unit of Xcomp
 Xcomp4 n1 nz cap_cmim w=17.5u l=17.5u $ unit of Xcomp

@@ -51,12 +51,12 @@ The first bias lines moved V_SD of the mains by 17 to 20 mV between 1.08 and 1.3
 Bias sinks that slowed the loop
 -------------------------------
 
-Loop phase margin fell to 35° at ff, 125 C, 1.32 V once the cascode bias sinks mirrored the step-current node ni, because their 512 µm² of gate area sat on ni, a node inside the loop. The sinks now mirror a small diode of their own (XNJ), fed by a quarter-size copy of XPB. With four times the area in XND and XNS, ni still limited the margin to about 51°, so the Miller capacitor went from 1.84 to 2.8 pF. The worst margin is now about 62°.
+Loop phase margin fell to 35° at ff, 125 C, 1.32 V once the cascode bias sinks mirrored the step-current node ni, because their 512 µm² of gate area sat on ni, a node inside the loop. The sinks now mirror a small diode of their own (XNJ), fed by a quarter-size copy of XPB. With four times the area in XND and XNS, ni still limited the margin to about 51°, so the Miller capacitor went from 1.84 to 2.8 pF. The worst margin is now 65.7° on the extracted core (ff, 125 C, 1.32 V).
 
 Sensed ratio that followed the supply
 -------------------------------------
 
-Supply rejection at tt fell from 38 to 30 dB when XSB went to L = 4 µm for matching while XSA stayed at L = 2 µm. The sense copies sit at V_SD = vdd - V(sa), so their unequal channel-length modulation made the sensed IA/IB ratio depend on the supply. Both sense copies now have a cascode on the trio loads' bias line (XSAC, XSBC), which holds their V_SD at that of their masters. Rejection at tt is 33.6 dB.
+Supply rejection at tt fell from 38 to 30 dB when XSB went to L = 4 µm for matching while XSA stayed at L = 2 µm. The sense copies sit at V_SD = vdd - V(sa), so their unequal channel-length modulation made the sensed IA/IB ratio depend on the supply. Both sense copies now have a cascode on the trio loads' bias line (XSAC, XSBC), which holds their V_SD at that of their masters. Rejection at tt is 33.6 dB on the schematic.
 
 Start-up pull-down leaking into sb
 ----------------------------------
