@@ -112,7 +112,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - blocks the headroom row
      - XPC and the outputs at L = 1.5 µm, cascodes at L = 0.35 µm and twice the width, XPA 12% wider. Two bias lines, one for the trio loads and the step copy (vcasa) and one for XPC and the outputs (vcasp), each from a diode at about 2.7 times its mains' density.
      - headroom row at every corner and end, on the schematic.
-     - 20.7 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 55 mV.
+     - 20.7 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 55 mV. The bias sinks are outside the row: XNK1 is 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V, where the margins above already include its effect (open, listed).
    * - DR-11
      - Every bench took IB from a probe inside the replica, which extraction renames.
      - every row unmeasured
