@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/cgm_bias.toml
 CORNERS = tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow
 
-.PHONY: test unit layout signoff picture pending gmr dr1 robust crossed mismatch clean FORCE
+.PHONY: test unit layout signoff picture plots pending gmr dr1 robust crossed mismatch clean FORCE
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN = replica error_amp startup
@@ -33,8 +33,16 @@ signoff:
 picture: layout
 	klayout -zz -r layout/picture.py -rd out=doc/servo_core_layout.png
 
+# Datasheet curves from the last make signoff
+plots:
+	$(PYTHON) doc/plots.py
+
 pending:
-	@echo "Open items in signoff/pending:"
+	@echo "Open items in signoff/# Datasheet curves from the last make signoff
+plots:
+	$(PYTHON) doc/plots.py
+
+pending:"
 	@cat signoff/pending
 
 gmr:

@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import gmr, header, rawfile  # noqa: E402
+from tools import gmr, header, raw  # noqa: E402
 
 SLICES = 8
 PROBE_HZ = 50e6
@@ -93,7 +93,7 @@ def run(deck, folder, name):
 
 def nodesets(plot):
     lines = []
-    for name in plot.variables:
+    for name in plot.names:
         if name.startswith("v(") and "#" not in name:
             lines.append(f".nodeset {name}={plot[name][-1].real:.9g}")
     return "\n".join(lines)
@@ -107,7 +107,7 @@ def measure(header_path, netlist_path, folder, headroom=False):
     # Settle from a supply ramp
     ramped = CIRCUIT.format(supply="pwl(0 0 2u {vdd})", **fields)
     run(SETTLE.format(circuit=ramped), folder, "settle")
-    settled = rawfile.read(folder / "settle.raw")[-1]
+    settled = raw.read(folder / "settle.raw")
 
     # Probe about the settled state
     steady = CIRCUIT.format(supply="dc {vdd}", **fields)
@@ -122,8 +122,8 @@ def measure(header_path, netlist_path, folder, headroom=False):
                         margins=margins, margin_vectors=" ".join(f"margin{index}" for index in range(len(saturated))),
                         ac_vectors=ac_vectors)
     run(deck, folder, "probe")
-    point = rawfile.read(folder / "op.raw")[-1]
-    small = rawfile.read(folder / "ac.raw")[-1]
+    point = raw.read(folder / "op.raw")
+    small = raw.read(folder / "ac.raw")
 
     sense_a = point["v(xdut.xcore.sa)"][0].real
     sense_b = point["v(xdut.xcore.sb)"][0].real

@@ -44,6 +44,9 @@ meas ac ugf_hz when gain_db=0 fall=1
 meas ac phase_ugf find phase_deg when gain_db=0 fall=1
 meas ac dc_gain_db find gain_db at=1k
 
+* keep the curve for the datasheet
+write loop_gain.raw gain_db phase_deg
+
 * report only a locked servo
 if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
   let pm_deg = 180 + phase_ugf

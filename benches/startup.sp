@@ -31,6 +31,10 @@ let current = -i(vdrain1)
 meas tran early find current at=30u
 meas tran late find current at=40u
 let drift = abs(late/early - 1)
+
+* keep the transient for the datasheet
+let slice_ua = current*1e6
+write startup.raw slice_ua
 let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
 let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 meas tran lock_v find offset at=40u

@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 
-def run_ngspice(deck: Path, workdir: Path, *, rawfile: Path | None = None,
+def run_ngspice(deck: Path, workdir: Path, *, raw_path: Path | None = None,
                 ascii_raw: bool = False, outputs: tuple[str, ...] = ()) -> None:
     # Fail rather than skip when ngspice is missing, because a skipped
     # reader test would pass on a machine without a simulator.
@@ -27,8 +27,8 @@ def run_ngspice(deck: Path, workdir: Path, *, rawfile: Path | None = None,
 
     # build the command
     command = [executable, "-b"]
-    if rawfile is not None:
-        command += ["-r", str(rawfile)]
+    if raw_path is not None:
+        command += ["-r", str(raw_path)]
     command.append(str(deck))
     environment = dict(os.environ)
     environment["SPICE_ASCIIRAWFILE"] = "1" if ascii_raw else "0"
@@ -48,20 +48,19 @@ def run_ngspice(deck: Path, workdir: Path, *, rawfile: Path | None = None,
 
     # check the output files
     expected = [workdir / name for name in outputs]
-    if rawfile is not None:
-        expected.append(rawfile)
+    if raw_path is not None:
+        expected.append(raw_path)
     for path in expected:
         if not path.is_file():
             pytest.fail(f"ngspice left no {path}:\n{log}")
 
 
 @pytest.fixture(scope="session")
-def replica_raw(tmp_path_factory) -> dict[str, Path]:
+def replica_raw(tmp_path_factory) -> dict[str, dict[str, Path]]:
     # run the replica once
     workdir = tmp_path_factory.mktemp("replica")
+    files = {form: {plot: workdir / f"replica_{plot}_{form}.raw" for plot in ("op", "ac")}
+             for form in ("binary", "ascii")}
     run_ngspice(CASES / "resistor_replica.sp", workdir,
-                outputs=("replica_binary.raw", "replica_ascii.raw"))
-    return {
-        "binary": workdir / "replica_binary.raw",
-        "ascii": workdir / "replica_ascii.raw",
-    }
+                outputs=tuple(path.name for plots in files.values() for path in plots.values()))
+    return files

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from tools import gmr, rawfile
+from tools import gmr, raw
 
 # Replica slices (drain source, ammeter, resistor node, gm in S, R in ohm)
 SLICES = {
@@ -25,14 +25,14 @@ CORNERS = [
 ]
 
 
-def read_plots(path):
-    plots = {plot.name: plot for plot in rawfile.read(path)}
-    assert set(plots) == {"Operating Point", "AC Analysis"}
-    return plots["Operating Point"], plots["AC Analysis"]
+def read_plots(files):
+    op, ac = raw.read(files["op"]), raw.read(files["ac"])
+    assert (op.plotname, ac.plotname) == ("Operating Point", "AC Analysis")
+    return op, ac
 
 
-def replica_gm_r(path, slice_name):
-    op, ac = read_plots(path)
+def replica_gm_r(files, slice_name):
+    op, ac = read_plots(files)
     drain, ammeter, node, _, _ = SLICES[slice_name]
     gm = gmr.transconductance(ac[drain], ac["v(g)"], into_drain=False)
     r = gmr.resistance(op[node], op[ammeter])
@@ -73,15 +73,10 @@ def test_replica_wrong_sign_fails(replica_raw):
 
 
 def test_replica_binary_and_ascii_agree(replica_raw):
-    binary = rawfile.read(replica_raw["binary"])
-    ascii_plots = rawfile.read(replica_raw["ascii"])
-    assert [plot.name for plot in binary] == [plot.name for plot in ascii_plots]
-
-    for binary_plot, ascii_plot in zip(binary, ascii_plots):
-        print(f"gmr: replica {binary_plot.name}, {len(binary_plot.variables)} vectors agree")
-        assert binary_plot.variables == ascii_plot.variables
-        assert binary_plot.flags == ascii_plot.flags
-        for name in binary_plot.variables:
+    for binary_plot, ascii_plot in zip(read_plots(replica_raw["binary"]), read_plots(replica_raw["ascii"])):
+        print(f"gmr: replica {binary_plot.plotname}, {len(binary_plot)} vectors agree")
+        assert binary_plot.names == ascii_plot.names
+        for name in binary_plot.names:
             assert binary_plot[name].dtype == ascii_plot[name].dtype
             np.testing.assert_allclose(ascii_plot[name], binary_plot[name],
                                        rtol=1e-14, atol=1e-300)

@@ -51,6 +51,11 @@ class HeaderError(ValueError):
 
 
 def to_typical(text: str) -> str:
+    return to_point(text, TYPICAL_VDD, TYPICAL_TEMP, name=TYPICAL_NAME, typical=True)
+
+
+def to_point(text: str, vdd: str, temp: str, *, name: str | None = None,
+             typical: bool = False) -> str:
     output: list[str] = []
     title_values: dict[str, float] | None = None
     found: dict[str, float] = {}
@@ -81,16 +86,14 @@ def to_typical(text: str) -> str:
                                 for key in ("vdd", "temp") if key in changes}
             except ValueError:
                 raise HeaderError(f"{where}: vdd or temp is not a number") from None
-            output.append(
-                f"* {TYPICAL_NAME} vdd={TYPICAL_VDD} temp={TYPICAL_TEMP}"
-            )
+            output.append(f"* {name or match['name']} vdd={vdd} temp={temp}")
             continue
 
         # rewrite the cards
         fields = stripped.split()
         card = fields[0].lower()
         if card == ".lib":
-            output.append(_typical_lib(fields, where, files_seen))
+            output.append(_corner_lib(fields, where, files_seen, typical))
         elif card in (".include", ".inc", ".option", ".options"):
             output.append(line)
         elif card == ".temp":
@@ -99,13 +102,13 @@ def to_typical(text: str) -> str:
             if len(fields) != 2 or not re.fullmatch(_NUMBER, fields[1]):
                 raise HeaderError(f"{where}: .temp needs one number")
             found["temp"] = float(fields[1])
-            output.append(f"{fields[0]} {TYPICAL_TEMP}")
+            output.append(f"{fields[0]} {temp}")
         elif card == ".param":
-            new_line, vdd = _typical_param(line, fields[0], where)
-            if vdd is not None:
+            new_line, old_vdd = _point_param(line, fields[0], where, vdd)
+            if old_vdd is not None:
                 if "vdd" in found:
                     raise HeaderError(f"{where}: vdd is set twice")
-                found["vdd"] = vdd
+                found["vdd"] = old_vdd
             output.append(new_line)
         else:
             raise HeaderError(f"{where}: unknown header line")
@@ -124,7 +127,8 @@ def to_typical(text: str) -> str:
     return "\n".join(output) + "\n"
 
 
-def _typical_lib(fields: list[str], where: str, files_seen: set[str]) -> str:
+def _corner_lib(fields: list[str], where: str, files_seen: set[str],
+                typical: bool) -> str:
     if len(fields) != 3:
         raise HeaderError(f"{where}: .lib needs a file and a section")
     card, path, section = fields
@@ -157,10 +161,12 @@ def _typical_lib(fields: list[str], where: str, files_seen: set[str]) -> str:
         raise HeaderError(
             f"{where}: section {section} is not a corner of {file_name} ({allowed})"
         )
+    if not typical:
+        return f"{card} {path} {section}"
     return f"{card} {path} {family}_{FAMILY_TYPICAL[family]}"
 
 
-def _typical_param(line: str, card: str, where: str) -> tuple[str, float | None]:
+def _point_param(line: str, card: str, where: str, new_vdd: str) -> tuple[str, float | None]:
     body = line.strip()[len(card):].strip()
     if not _ASSIGNMENTS.fullmatch(body):
         raise HeaderError(f"{where}: .param is not a list of NAME=VALUE")
@@ -176,7 +182,7 @@ def _typical_param(line: str, card: str, where: str) -> tuple[str, float | None]
             if not re.fullmatch(_NUMBER, value):
                 raise HeaderError(f"{where}: vdd={value} is not a number")
             vdd = float(value)
-            value = TYPICAL_VDD
+            value = new_vdd
         parts.append(f"{name}={value}")
 
     # return a line without vdd unchanged
@@ -187,6 +193,11 @@ def _typical_param(line: str, card: str, where: str) -> tuple[str, float | None]
 
 def write_typical(source_path: str | os.PathLike,
                   target_path: str | os.PathLike) -> str:
+    return write_point(source_path, target_path)
+
+
+def write_point(source_path: str | os.PathLike, target_path: str | os.PathLike,
+                vdd: float | None = None, temp: float | None = None) -> str:
     # Refuse to write over the source, because the corner header would
     # be lost.
     if os.path.exists(target_path) and os.path.samefile(source_path, target_path):
@@ -195,7 +206,10 @@ def write_typical(source_path: str | os.PathLike,
     # write the typical header
     with open(source_path, encoding="utf-8") as handle:
         text = handle.read()
-    typical = to_typical(text)
+    if vdd is None and temp is None:
+        rewritten = to_typical(text)
+    else:
+        rewritten = to_point(text, f"{vdd:g}", f"{temp:g}")
     with open(target_path, "w", encoding="utf-8") as handle:
-        handle.write(typical)
-    return typical
+        handle.write(rewritten)
+    return rewritten

@@ -24,13 +24,18 @@ rrefb rb 0 3.2k
 .control
 set num_threads=1
 op
+* both reference currents as a let vector
+let iref = i(vama) + i(vamb)
+
 ac lin 1 1k 1k
 
-* write both raw formats
+* write each plot in both raw formats
 set filetype=binary
-write replica_binary.raw op1.all ac1.all
+write replica_op_binary.raw op1.all
+write replica_ac_binary.raw ac1.all
 set filetype=ascii
-write replica_ascii.raw op1.all ac1.all
+write replica_op_ascii.raw op1.all
+write replica_ac_ascii.raw ac1.all
 quit
 .endc
 .end

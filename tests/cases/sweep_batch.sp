@@ -1,6 +1,7 @@
 * batch raw sweep
 * Both analyses have several points to exercise the point-by-point data
-* layout of a real and a complex plot.
+* layout of a real and a complex plot. Each plot is also written to a file
+* of its own, while the batch output holds both.
 
 * 2 mS slice, i(vd) = -2 mS * v(g)
 vg g 0 dc 0.5 ac 0.5 30
@@ -14,5 +15,7 @@ rg g 0 1k
 .control
 set num_threads=1
 run
+write sweep_dc.raw dc1.all
+write sweep_ac.raw ac1.all
 .endc
 .end

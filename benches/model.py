@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# Model against transistors
+
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import gmr as whole  # noqa: E402
+from model import blocks, equations, montecarlo, noise, servo  # noqa: E402
+from tools import header  # noqa: E402
+
+# Supply and temperature ends of the specification
+ENDS = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 125.0)]
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def point_name(vdd, temp):
+    return f"{vdd:g}V_{temp:g}C"
+
+
+def evaluate(header_path, netlist_path, folder, vdd, temp):
+    # Run the blocks and the whole circuit at one point
+    log(f"block runs at {vdd:g} V, {temp:g} C")
+    measured = blocks.simulate(header_path, netlist_path, folder / "blocks", vdd, temp)
+    prediction = servo.predict(measured)
+    log(f"whole circuit at {vdd:g} V, {temp:g} C")
+    result = whole.measure(header_path, netlist_path, folder / "whole")
+    if not whole.locked(result):
+        raise RuntimeError(f"the whole circuit is not locked at {vdd:g} V, {temp:g} C")
+    transistors = sum(result["gmr"]) / len(result["gmr"])
+    return measured, prediction, transistors
+
+
+def is_typical(vdd, temp):
+    return os.environ.get("SIGNOFF_CORNER") == "tt" and vdd == 1.2 and temp == 27.0
+
+
+def predict_point(folder, corner_header, netlist_path):
+    # Predict gm*R at the point from block runs alone
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    log(f"block runs at {vdd:g} V, {temp:g} C")
+    measured = blocks.simulate(corner_header, netlist_path, folder / "blocks", vdd, temp)
+    predicted = servo.predict(measured)
+    print(f"gmr = {predicted.gmr:.6g}")
+    print(f"idiode_ua = {1e6 * predicted.diode_current:.6g}")
+    print(f"amp_gain_db = {20 * math.log10(measured.amplifier_gain):.6g}")
+    print(f"amp_offset_uv = {1e6 * measured.amplifier_offset:.6g}")
+    terms = servo.error_terms(measured, predicted)
+    for name, value in terms.items():
+        print(f"{name} = {value:.6g}")
+    record = {"vdd": vdd, "temp": temp, "gmr": predicted.gmr, "lock": dataclasses.asdict(predicted.lock),
+              "terms": terms}
+
+    # Rerun the blocks at tt, 27 C, 1.2 V for the deviation
+    if is_typical(vdd, temp):
+        typical = predicted
+    else:
+        typical_header = folder / "typical_header.spice"
+        header.write_typical(corner_header, typical_header)
+        log("block runs at the typical point")
+        typical = servo.predict(blocks.simulate(typical_header, netlist_path, folder / "typical", 1.2, 27.0))
+    record["dev_pct"] = float(equations.deviation_pct(predicted.gmr, typical.gmr))
+    print(f"dev_pct = {record['dev_pct']:.6g}")
+
+    # Draw the mismatch and predict the noise at the typical point only
+    if is_typical(vdd, temp):
+        log(f"{montecarlo.DRAWS} mismatch draws for each device group")
+        spread = montecarlo.run(measured)
+        print(f"mc_sigma_pct = {spread.sigma_over_mean_pct:.6g}")
+        print(f"mc_idiode_var_pct2 = {spread.diode_variance_pct2.mean():.6g}")
+        for group, sigma in spread.groups.items():
+            print(f"mc_{group}_pct = {sigma:.6g}")
+        log("noise block runs")
+        spectrum = noise.simulate(corner_header, netlist_path, folder / "noise", measured)
+        print(f"noise_pa = {1e12 * spectrum.at(noise.PROBE_HZ):.6g}")
+        print(f"noise_bias_pa = {1e12 * spectrum.at(noise.PROBE_HZ, 'bias_share'):.6g}")
+        print(f"noise_servo_pa = {1e12 * spectrum.at(noise.PROBE_HZ, 'servo_share'):.6g}")
+        record.update(mc_gmr=spread.gmr_mean.tolist(), mc_groups=spread.groups,
+                      noise_hz=spectrum.frequency.tolist(), noise_total=spectrum.total.tolist(),
+                      noise_bias=spectrum.bias_share.tolist(), noise_servo=spectrum.servo_share.tolist())
+    (folder / "prediction.json").write_text(json.dumps(record, indent=1))
+    return 0
+
+
+def main(arguments):
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    corner_header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist_path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    if os.environ.get("SIGNOFF_SEED", ""):
+        log("the model bench does not run in mismatch samples")
+        return 1
+    if "--prediction" in arguments:
+        return predict_point(folder, corner_header, netlist_path)
+
+    # Evaluate the typical point
+    typical_header = folder / "typical_header.spice"
+    header.write_typical(corner_header, typical_header)
+    _, typical, typical_transistors = evaluate(typical_header, netlist_path, folder / "typical", 1.2, 27.0)
+    print(f"gmr_typical = {typical.gmr:.6g}")
+    print(f"transistor_gmr_typical = {typical_transistors:.6g}")
+
+    # Evaluate the corner at each end
+    record = {"typical": {"model": typical.gmr, "transistors": typical_transistors}, "points": []}
+    for vdd, temp in ENDS:
+        name = point_name(vdd, temp)
+        point_header = folder / f"header_{name}.spice"
+        header.write_point(corner_header, point_header, vdd, temp)
+        measured, prediction, transistors = evaluate(point_header, netlist_path, folder / name, vdd, temp)
+        model_pct = float(equations.deviation_pct(prediction.gmr, typical.gmr))
+        transistor_pct = float(equations.deviation_pct(transistors, typical_transistors))
+        agree, signed = equations.agreement_pp(model_pct, transistor_pct)
+        print(f"agree_pp = {agree:.6g}")
+        print(f"model_minus_transistor_pp = {signed:.6g}")
+        print(f"model_dev_pct = {model_pct:.6g}")
+        print(f"transistor_dev_pct = {transistor_pct:.6g}")
+        log(f"{name}: model {prediction.gmr:.5g} ({model_pct:+.3f}%), transistors {transistors:.5g} "
+            f"({transistor_pct:+.3f}%), difference {signed:+.3f} pp")
+        record["points"].append({"vdd": vdd, "temp": temp, "model": prediction.gmr, "transistors": transistors,
+                                 "model_pct": model_pct, "transistor_pct": transistor_pct,
+                                 "lock": dataclasses.asdict(prediction.lock)})
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -99,7 +99,7 @@ Every row that is not met stands in `signoff/pending` with its best figure and r
 
 ## Getting started
 
-You need ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen with the kit's Magic set-up, KLayout, GNU make, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command. signoff judges every row of the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen with the kit's Magic set-up, KLayout, GNU make, Python 3 with numpy, scipy, pytest, matplotlib and spicelib, and `signoff`, the project's sign-off command. signoff judges every row of the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To run the bias generator at typical and print gm·R of the eight slices:
 
