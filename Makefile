@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/cgm_bias.toml
 CORNERS = tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow
 
-.PHONY: test unit layout signoff picture plots pending gmr dr1 robust crossed mismatch clean FORCE
+.PHONY: test unit layout signoff picture plots pending gmr dr1 robust crossed mismatch noise clean FORCE
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN = replica error_amp startup
@@ -67,6 +67,10 @@ crossed: layout
 # Break gmr_mismatch down by device group, on copies under build/mismatch
 mismatch:
 	$(PYTHON) benches/mismatch.py
+
+# Break the slice current noise down by device group, on the schematic
+noise:
+	$(PYTHON) benches/noise_breakdown.py
 
 clean:
 	rm -rf build

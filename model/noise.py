@@ -37,6 +37,8 @@ write core_settle.raw
 """
 
 # Take the noise at vbp with the loop closed, about the settled state
+# After a noise run the current plot is the integrated noise, so each deck
+# steps back to the spectrum with setplot previous.
 CORE = """\
 * Servo core noise at vbp
 {circuit}
@@ -46,8 +48,11 @@ set num_threads=1
 op
 write core_op.raw v(vbp)
 noise v(vbp) vsupply dec {points} {start:g} {stop:g}
-setplot noise1
+setplot previous
 write core_noise.raw onoise_spectrum
+noise v(vcasp) vsupply dec {points} {start:g} {stop:g}
+setplot previous
+write cascode_noise.raw onoise_spectrum
 .endc
 .end
 """
@@ -60,7 +65,7 @@ LOCAL = """\
 .include {root}/benches/slice.sp
 Vdd vdd 0 dc {{vdd}}
 Vvbp vbp 0 dc {vbp:.9g} ac 1
-Vvcasp vcasp 0 dc {vcasp:.9g}
+Vvcasp vcasp 0 dc {vcasp:.9g} ac 0
 Xdist vdd 0 vbp vcasp out1 out2 out3 out4 out5 out6 out7 out8 distribution
 {diodes}
 Xslice vbias1 rf drain 0 slice
@@ -72,11 +77,15 @@ set num_threads=1
 op
 ac dec {points} {start:g} {stop:g}
 write local_ac.raw i(vdrain) v(vbias1)
+alter @vvbp[acmag] = 0
+alter @vvcasp[acmag] = 1
+ac dec {points} {start:g} {stop:g}
+write cascode_ac.raw i(vdrain) v(vbias1)
 noise v(sense) vvbp dec {points} {start:g} {stop:g}
-setplot noise1
+setplot previous
 write local_noise.raw onoise_spectrum
 noise v(vbias1) vvbp dec {points} {start:g} {stop:g}
-setplot noise3
+setplot previous
 write bias_noise.raw onoise_spectrum
 .endc
 .end
@@ -101,14 +110,17 @@ def nodesets(plot) -> str:
                      if name.startswith("v(") and "#" not in name)
 
 
-def slice_current_noise(transfer_vbp, core_noise, local_noise):
-    # S_i = |T_vbp|²·S_vbp + S_local, in A/√Hz
-    return np.sqrt(np.abs(transfer_vbp) ** 2 * core_noise ** 2 + local_noise ** 2)
+def slice_current_noise(transfers, core_noises, local_noise):
+    # S_i = Σ |T_k|²·S_k over the core's lines vbp and vcasp, plus S_local, in A/√Hz
+    power = local_noise ** 2
+    for transfer, core in zip(transfers, core_noises):
+        power = power + np.abs(transfer) ** 2 * core ** 2
+    return np.sqrt(power)
 
 
-def bias_share(transfer_vbias, transfer_vbp_to_vbias, core_noise, bias_noise):
-    # noise at vbias1 referred into the slice current, |T_vbias|·√(|H|²·S_vbp + S_vbias)
-    return np.abs(transfer_vbias) * np.sqrt(np.abs(transfer_vbp_to_vbias) ** 2 * core_noise ** 2 + bias_noise ** 2)
+def bias_share(transfer_vbias, transfers_to_vbias, core_noises, bias_noise):
+    # noise at vbias1 referred into the slice current, |T_vbias|·√(Σ |H_k|²·S_k + S_vbias)
+    return np.abs(transfer_vbias) * slice_current_noise(transfers_to_vbias, core_noises, bias_noise)
 
 
 def frequency_of(data) -> np.ndarray:
@@ -131,21 +143,24 @@ def simulate(header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path, 
     if abs(float(vector(settled, "v(vbp)").real[0]) - float(vector(settle, "v(vbp)").real[-1])) > 1e-3:
         raise BlockError("the servo core's operating point is not the settled one")
     core = read(folder, "core_noise.raw")
+    cascode = read(folder, "cascode_noise.raw")
     small = read(folder, "local_ac.raw")
+    small_cascode = read(folder, "cascode_ac.raw")
     local = read(folder, "local_noise.raw")
     bias = read(folder, "bias_noise.raw")
     frequency = frequency_of(core)
-    for data in (small, local, bias):
+    for data in (cascode, small, small_cascode, local, bias):
         if not np.allclose(frequency_of(data), frequency):
             raise BlockError("noise and transfer runs have different frequency grids")
 
     # The drain source's current flows out of the drain, so negate it
-    transfer_vbp = -vector(small, "i(vdrain)")
-    transfer_vbias = transfer_vbp / vector(small, "v(vbias1)")
-    core_noise = vector(core, "onoise_spectrum").real
+    transfers = (-vector(small, "i(vdrain)"), -vector(small_cascode, "i(vdrain)"))
+    to_vbias = (vector(small, "v(vbias1)"), vector(small_cascode, "v(vbias1)"))
+    transfer_vbias = transfers[0] / to_vbias[0]
+    core_noises = (vector(core, "onoise_spectrum").real, vector(cascode, "onoise_spectrum").real)
     local_noise = vector(local, "onoise_spectrum").real
     bias_noise = vector(bias, "onoise_spectrum").real
     return Spectrum(frequency=frequency,
-                    total=slice_current_noise(transfer_vbp, core_noise, local_noise),
-                    bias_share=bias_share(transfer_vbias, vector(small, "v(vbias1)"), core_noise, bias_noise),
-                    servo_share=np.abs(transfer_vbp) * core_noise)
+                    total=slice_current_noise(transfers, core_noises, local_noise),
+                    bias_share=bias_share(transfer_vbias, to_vbias, core_noises, bias_noise),
+                    servo_share=slice_current_noise(transfers, core_noises, 0.0))

@@ -171,7 +171,11 @@ def test_kit_constants_and_geometry(tmp_path):
 
 
 def test_noise_sums_in_power():
-    total = noise.slice_current_noise(np.array([2e-3]), np.array([30e-9]), np.array([80e-12]))
+    # 60 and 80 pA from the two lines and 0 locally make 100 pA
+    total = noise.slice_current_noise((np.array([2e-3]), np.array([1e-3])), (np.array([30e-9]), np.array([80e-9])),
+                                      np.array([0.0]))
     assert total[0] == pytest.approx(100e-12, rel=1e-12)
-    share = noise.bias_share(np.array([1e-3]), np.array([0.5]), np.array([120e-9]), np.array([80e-9]))
+    total = noise.slice_current_noise((np.array([2e-3]),), (np.array([30e-9]),), np.array([80e-12]))
+    assert total[0] == pytest.approx(100e-12, rel=1e-12)
+    share = noise.bias_share(np.array([1e-3]), (np.array([0.5]),), (np.array([120e-9]),), np.array([80e-9]))
     assert share[0] == pytest.approx(100e-12, rel=1e-12)

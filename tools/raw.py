@@ -16,7 +16,13 @@ class Plot(dict):
     plotname: str
 
 
-def read(path) -> Plot:
+def read(path, *, repeated: str = "error") -> Plot:
+    # A noise run with a summary for each point writes some device
+    # contributions under one name twice. repeated="drop" leaves those
+    # names out, so that no ambiguous vector can be read.
+    if repeated not in ("error", "drop"):
+        raise ValueError(f"repeated={repeated!r} is not 'error' or 'drop'")
+
     # split header and data
     try:
         sections = re.split(rb"^(Binary|Values):\r?\n", pathlib.Path(path).read_bytes(), flags=re.MULTILINE)
@@ -41,14 +47,19 @@ def read(path) -> Plot:
     try:
         plot = RawRead(path, "*", dialect="ngspice", verbose=False).plots[0]
         originals, flags = plot.get_trace_names(), plot.get_raw_property("Flags").split()
-        vectors = [np.array(plot.get_wave(name)) for name in originals]
+        vectors = [np.array(plot.get_wave(index)) for index in range(len(originals))]
     except Exception as error:
         raise RawError(f"{path}: unreadable raw file: {error}") from error
     names = [name.lower() for name in originals]
-    if flags not in (["real"], ["complex"]) or not len(names) == len(set(names)) == variables:
-        raise RawError(f"{path}: garbled header, flags {flags}, {len(set(names))} of {variables} names")
+    if flags not in (["real"], ["complex"]) or len(names) != variables:
+        raise RawError(f"{path}: garbled header, flags {flags}, {len(names)} of {variables} names")
+    repeats = {name for name in names if names.count(name) > 1}
+    if repeats and repeated == "error":
+        raise RawError(f"{path}: {', '.join(sorted(repeats))} listed twice")
 
     # collect the vectors
-    result = Plot(zip(names, vectors))
+    kept = [index for index, name in enumerate(names) if name not in repeats]
+    names = [names[index] for index in kept]
+    result = Plot((names[position], vectors[index]) for position, index in enumerate(kept))
     result.names, result.plotname = names, plot.get_plot_name()
     return result
