@@ -3,22 +3,21 @@
 
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools import gmr, header, raw  # noqa: E402
+from tools.spice import nodesets, run  # noqa: E402
 
 SLICES = 8
 PROBE_HZ = 50e6
 
 # Devices that must stay in saturation
 SATURATED = [
-    *(f"xdut.xcore.xreplica.{name}.nsg13_lv_nmos" for name in ("xma1", "xmc1", "xmb1", "xns")),
-    *(f"xdut.xcore.xreplica.{name}.nsg13_lv_pmos" for name in ("xpa", "xpac", "xpb", "xpbc", "xpc", "xpcc", "xpi", "xpic", "xsa", "xsb", "xsac", "xsbc")),
+    *(f"xdut.xcore.xreplica.{name}.nsg13_lv_nmos" for name in ("xma1", "xmc1", "xmb1", "xns", "xnk1", "xnk2")),
+    *(f"xdut.xcore.xreplica.{name}.nsg13_lv_pmos" for name in ("xpa", "xpac", "xpb", "xpbc", "xpc", "xpcc", "xpi", "xpic", "xsa", "xsb", "xsac", "xsbc", "xpj", "xpjc")),
     *(f"xdut.xdist.{name}{k}.nsg13_lv_pmos" for name in ("xp", "xc") for k in range(1, SLICES + 1)),
     *(f"xdut.xcore.xamp.{name}.nsg13_lv_pmos" for name in ("xtail", "xsource")),
     *(f"xdut.xcore.xamp.{name}{k}.nsg13_lv_pmos" for name in ("xin_pos", "xin_neg") for k in range(1, 5)),
@@ -30,7 +29,6 @@ SATURATED = [
 IB_NOMINAL = 21e-6
 LOCK_MAX_V = 2e-3
 SETTLED_MAX_V = 1e-3
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
 
 CIRCUIT = """\
 .include {header}
@@ -80,23 +78,6 @@ write ac.raw {ac_vectors}
 .endc
 .end
 """
-
-
-def run(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
-        raise RuntimeError(f"ngspice failed in {path}, see {name}.log")
-
-
-def nodesets(plot):
-    lines = []
-    for name in plot.names:
-        if name.startswith("v(") and "#" not in name:
-            lines.append(f".nodeset {name}={plot[name][-1].real:.9g}")
-    return "\n".join(lines)
 
 
 def measure(header_path, netlist_path, folder, headroom=False):

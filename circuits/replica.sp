@@ -46,21 +46,21 @@ XNS gb ni vss vss sg13_lv_nmos w=32u l=8u ng=8 $ equals XND
 * cascode bias current
 * The bias sinks mirror a small diode of their own rather than ni, because
 * their gate area on ni put a pole near the loop's unity gain.
-XPJ xj db vdd vdd sg13_lv_pmos w=4.5u l=4u ng=1 $ a quarter of XPB's unit W/L, so about Is/4
+XPJ xj db vdd vdd sg13_lv_pmos w=4.4u l=4u ng=1 $ 2% under a quarter of XPB's unit W/L, because the sinks copy it up to 7% high at 1.32 V
 XPJC nj vcasa xj vdd sg13_lv_pmos w=4u l=0.35u ng=1 $ keeps V_SD of XPJ equal to that of XPB
-XNJ nj nj vss vss sg13_lv_nmos w=4u l=16u ng=1 $ long, so the sinks copy it over a wide V_DS
+XNJ nj nj vss vss sg13_lv_nmos w=8u l=8u ng=2 $ W/L of 1 for a low V_DSsat, because vcasa falls to 0.25 V at ss, low rsil, 125 C, 1.08 V
 
 * cascode bias, trio loads and step current
 * Each bias diode runs at about 2.7 times its mains' density. Its extra V_SG
 * then tracks their V_DSsat over process and temperature, where a resistor
 * drop proportional to Is does not.
-XPK1 vcasa vcasa vdd vdd sg13_lv_pmos w=1.9u l=4u ng=1 $ sets V_SD of XPA, XPB and XPI 20 to 55 mV above V_DSsat
-XNK1 vcasa nj vss vss sg13_lv_nmos w=4u l=16u ng=1 $ equals XNJ
+XPK1 vcasa vcasa vdd vdd sg13_lv_pmos w=1.9u l=4u ng=1 $ sets V_SD of XPA, XPB and XPI 20 to 65 mV above V_DSsat
+XNK1 vcasa nj vss vss sg13_lv_nmos w=8u l=8u ng=2 $ equals XNJ
 
 * cascode bias, XPC and the outputs
 XPK2 k2 k2 vdd vdd sg13_lv_pmos w=0.85u l=1.5u ng=1 $ at XPC's length, about 2.7 times its density
 XRK2 k2 vcasp vss rppd w=0.5u l=10u $ about 5 kOhm, centres XPC's V_SD between its V_DSsat and XPCC's
-XNK2 vcasp nj vss vss sg13_lv_nmos w=4u l=16u ng=1 $ equals XNJ
+XNK2 vcasp nj vss vss sg13_lv_nmos w=8u l=8u ng=2 $ equals XNJ
 
 * Keep a small current in both cascode biases at all times. Without it the
 * cascodes stay off while Is is zero, and the servo can rest with its trio

@@ -112,7 +112,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - blocks the headroom row
      - XPC and the outputs at L = 1.5 µm, cascodes at L = 0.35 µm and twice the width, XPA 12% wider. Two bias lines, one for the trio loads and the step copy (vcasa) and one for XPC and the outputs (vcasp), each from a diode at about 2.7 times its mains' density.
      - headroom row at every corner and end, on the schematic.
-     - 20.7 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 55 mV. The bias sinks are outside the row: XNK1 is 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V, where the margins above already include its effect (open, listed).
+     - 20.3 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 65 mV. The row includes the bias devices XPJ, XPJC, XNK1 and XNK2. XNK1 was 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V with the sinks at 4/16 µm. At 8/8 µm as two fingers, with XPJ at 4.4/4 µm, it keeps 31.8 mV there.
    * - DR-11
      - Every bench took IB from a probe inside the replica, which extraction renames.
      - every row unmeasured
@@ -199,3 +199,49 @@ Crossed corners, from ``make crossed`` on the drawn core (each figure is the wor
      - 0.0
 
 The slow-MOS, low-rsil crossing stays a corner of the project's configuration (ss_1p08V_m40C_rlow). Start-up settled within 1% before the ramp ended at every crossing.
+
+The model, the peer and the noise filter
+----------------------------------------
+
+A third review read the plan for the error and noise model, the peer bench and the datasheet. Its findings are DR-14 to DR-18. Results come from ``signoff run signoff/cgm_bias.toml`` on the extracted replica, error amplifier and start-up, run on 2026-12-20, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 20 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - DR-14
+     - One unit cut from the IA sense string moves gm·R at tt from 4.00 to 4.73, but the model reads the short string from its own block runs, so model_agreement barely moves.
+     - faults check
+     - A project row model_gmr holds the model's predicted gm·R at tt to 3.8 to 4.2. The fault tests/faults/sense_ratio.patch ties the far end of XRA7 to the rail in both circuits/replica.sp and layout/replica.tcl, and rebuilds with ``make layout``.
+     - faults check, the fault aimed at model_gmr.
+     - The model predicts 4.753 under the fault (4.008 without it), so model_gmr fails and the fault is caught.
+   * - DR-15
+     - A signed agreement figure fails a lone max whenever the model reads low.
+     - fails model_agreement
+     - The model bench prints the absolute difference as agree_pp and the signed one as model_minus_transistor_pp.
+     - model_agreement at the four corners, each at 1.08 and 1.32 V and -40 and 125 C.
+     - 0.039 pp or less. The signed difference runs from -0.016 to +0.039 pp.
+   * - DR-16
+     - A filter on the output mirror gates with a bypass that conducts only at large signals leaves 0.28 V to settle through a 2 µs time constant.
+     - fails startup
+     - The vbp and vcasp lines into the outputs each have a 200 kΩ rppd and cmim to vdd (about 4 µs on vbp). Transmission gates short both until a timer, started by the supply and by XPC's current, opens them 12.7 to 18 µs after the ramp starts. Three earlier tries failed, listed in doc/failures.rst.
+     - startup at the four corners and both temperature ends, noise_bias, loop_pm, gmr.
+     - Start-up 0.27 µs or less. The bias generator's share of the noise is 14.5 to 18.9 pA/√Hz against 101 to 135 before. Loop margin 65.6° or more.
+   * - DR-17
+     - The model's block benches cannot reach vc or the trio drains inside a drawn replica.
+     - model_agreement unmeasured
+     - The model bench drives the extracted replica at ga, vc and gb and holds da, db and vbp, all ports of the drawn cell.
+     - The model bench on the extracted core.
+     - model_agreement measured and met at every corner and end.
+   * - DR-18
+     - The locked rows give gm·R at -40 and 125 C only, so a temperature curve is a straight line.
+     - datasheet curves
+     - Stretch rows gmr_temperature, model_temperature and peer_temperature run at -40, -7, 26, 59, 92 and 125 C at both supply ends.
+     - The datasheet's temperature curves.
+     - 48 points a row. gm·R deviation is -2.02 to +1.74% on the transistors and -2.02 to +1.78% from the model.

@@ -62,3 +62,23 @@ Start-up pull-down leaking into sb
 ----------------------------------
 
 The start-up cell's own testbench showed 56 to 67 nA flowing from sb through XNU at ff, 125 C, a 0.6% error in the sensed ratio. The overcurrent comparator leaves u about 0.13 V above ground at nominal IB, and the low-threshold nMOS conducted there. XNU is now a thick-oxide nMOS (1/1 µm), and XPD2 was widened to 0.5 µm so that the comparator still trips below 90 µA at the slow corner. The leak is below 4 nA at IB = 32 µA, the highest IB in normal operation.
+
+Output gate filter without a bypass
+-----------------------------------
+
+With a 200 kΩ rppd and 10.8 pF on vbp (about 3 µs with the output gates), the bias generator's noise share fell to 17 to 23 pA/√Hz, but the slices settled 13 to 21 µs after the ramp, and seven of the eight start-up runs gave no value. The output gates lag vbp through the whole start-up. Transmission gates now short the filter until the servo has settled.
+
+Filter bypass opened too early at ff, 125 C
+-------------------------------------------
+
+A detector that charged a capacitor from a copy of XPC's current opened the bypass 6.8 to 17.6 µs after the ramp started, and start-up failed at ff (4.8 µs at -40 C, no value at 125 C). At ff, 125 C, IB enters its window near 0.5 V of supply but overshoots by about 100 mV until the supply passes 1 V. The timer's charging current now comes from a pMOS with its gate at ground, passed only while XPC draws current, so it needs both the supply and the servo current.
+
+Cascode line noise behind the mirror filter
+-------------------------------------------
+
+With the vbp filter alone, the bias generator's share was 21.5 pA/√Hz at ss_1p08V_m40C_rlow. The servo's noise on vcasp, about 90 nV/√Hz at 1 MHz, reached the outputs through their cascodes. A second filter of 200 kΩ and four cmim units now sits on the cascode gate line, bypassed with the first.
+
+Cascode bias sink out of saturation at ss, low rsil, 125 C
+----------------------------------------------------------
+
+Once the cascode bias devices were added to the headroom probe, the vcasa sink XNK1 was 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V, so the trio loads' cascode bias ran below the current that XNJ sets. vcasa sits only 0.27 V above ground there, and the 4/16 µm sink needed 0.35 V. XNJ, XNK1 and XNK2 are now 8/8 µm in two fingers, with the same gate area, and XPJ is 2% narrower because the shorter sinks copy XNJ up to 7% high at 1.32 V. XNK1 keeps 31.8 mV at that corner.

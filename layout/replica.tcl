@@ -278,11 +278,13 @@ vline metal2 141.0 44.2 $bus_gb
 vline metal2 [contact XND_XNS 8] 46.0 [gate_via XND_XNS [contact XND_XNS 8]]
 
 # Place the cascode bias sinks side by side, gates joined below, sources up to the rail
-mos XNK2 sg13_lv_nmos 103.81 $sink_bottom 4 16 1 bottom
-mos XNK1 sg13_lv_nmos 121.81 $sink_bottom 4 16 1 bottom
-mos XNJ sg13_lv_nmos 139.81 $sink_bottom 4 16 1 bottom
+# Each has two fingers with the source in the middle, and its outer drains strapped in metal2.
+mos XNK2 sg13_lv_nmos 103.81 $sink_bottom 4 8 2 bottom
+mos XNK1 sg13_lv_nmos 121.81 $sink_bottom 4 8 2 bottom
+mos XNJ sg13_lv_nmos 139.81 $sink_bottom 4 8 2 bottom
 foreach name {XNK2 XNK1 XNJ} {
     run $name {1} $vss_lower
+    strap $name {0 2} 37.6
 }
 hline metal1 104.17 155.83 [gate_line XNJ] 0.16
 wire metal1 [expr {[contact XNJ 0] - 0.13}] 36.7 [expr {[contact XNJ 0] + 0.29}] 37.17
@@ -355,7 +357,7 @@ mos XPC sg13_lv_pmos 78.5 $load_top 4 1.5 24 top
 mos XPK2 sg13_lv_pmos 125.06 $load_top 0.85 1.5 1 top
 mos XPK1 sg13_lv_pmos 128.81 $load_top 1.9 4 1 top
 mos XPB_XPI_XSB sg13_lv_pmos 135.5 $load_top 9 4 8 top
-mos XPJ sg13_lv_pmos 171.81 $load_top 4.5 4 1 top
+mos XPJ sg13_lv_pmos 171.81 $load_top 4.4 4 1 top
 foreach name {XPC XPK2 XPK1 XPB_XPI_XSB XPJ} last {23 1 1 7 1} {
     run $name [span 1 $last] $vdd_rail
 }

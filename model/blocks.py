@@ -5,17 +5,16 @@ from __future__ import annotations
 import dataclasses
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
 from tools import raw
+from tools.spice import run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SLICES = 8
 PROBE_HZ = 50e6
 REFERENCE_CURRENT = 20e-6
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
 
 # Gate and drain windows about the replica's own lock
 GATE_HALF_SPAN = 0.04
@@ -254,15 +253,6 @@ class Blocks:
     r_ref: float
 
 
-def run(deck: str, folder: pathlib.Path, name: str) -> None:
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
-        raise BlockError(f"ngspice failed in {path}, see {name}.log")
-
-
 def vector(data, name: str) -> np.ndarray:
     try:
         values = np.asarray(data[name])
@@ -281,10 +271,9 @@ def read(folder: pathlib.Path, name: str):
 
 
 def replica_lock(data) -> dict[str, float]:
-    gate = vector(data, "v(ga)").real
     difference = (vector(data, "v(sa)") - vector(data, "v(sb)")).real
 
-    # Skip differences under 1 mV. Near ga = 0 both strings carry no
+    # Skip differences under 1 mV. At low ga both strings carry almost no
     # current and sa - sb is solver residue that flips sign at random.
     usable = np.flatnonzero(np.abs(difference) > 1e-3)
     changes = [(usable[k], usable[k + 1]) for k in range(len(usable) - 1)

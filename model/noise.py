@@ -7,7 +7,8 @@ import pathlib
 
 import numpy as np
 
-from model.blocks import DIODE, PREAMBLE, ROOT, SLICES, Blocks, BlockError, read, run, vector
+from model.blocks import DIODE, PREAMBLE, ROOT, SLICES, Blocks, BlockError, read, vector
+from tools.spice import nodesets, run
 
 
 START_HZ = 1e3
@@ -102,12 +103,6 @@ class Spectrum:
     def at(self, hertz: float, which: str = "total") -> float:
         values = getattr(self, which)
         return float(np.exp(np.interp(np.log(hertz), np.log(self.frequency), np.log(values))))
-
-
-def nodesets(plot) -> str:
-    # hold every node near its settled value for the operating point
-    return "\n".join(f".nodeset {name}={plot[name][-1].real:.9g}" for name in plot.names
-                     if name.startswith("v(") and "#" not in name)
 
 
 def slice_current_noise(transfers, core_noises, local_noise):

@@ -9,9 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tools import gmr, header, raw  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "benches"))
-import gmr as whole  # noqa: E402
+from tools.spice import nodesets, run  # noqa: E402
 
 PROBE_HZ = 50e6
 
@@ -70,12 +68,12 @@ def measure(header_path, netlist_path, folder):
 
     # Settle from a supply ramp
     ramped = CIRCUIT.format(supply="pwl(0 0 2u {vdd})", **fields)
-    whole.run(SETTLE.format(circuit=ramped), folder, "settle")
+    run(SETTLE.format(circuit=ramped), folder, "settle")
     settled = raw.read(folder / "settle.raw")
 
     # Probe about the settled state
     steady = CIRCUIT.format(supply="dc {vdd}", **fields)
-    whole.run(PROBE.format(circuit=steady, nodesets=whole.nodesets(settled), probe=PROBE_HZ), folder, "probe")
+    run(PROBE.format(circuit=steady, nodesets=nodesets(settled), probe=PROBE_HZ), folder, "probe")
     point = raw.read(folder / "op.raw")
     small = raw.read(folder / "ac.raw")
 
