@@ -55,3 +55,264 @@ Operating conditions
      - up to 1 mm (100 Ω, 0.2 pF)
    * - Delivered current
      - 82 µA a diode at tt, 27 C, 1.2 V
+
+Results
+-------
+
+Every figure below comes from one of three runs, all made on 2026-12-20:
+
+- Extracted: ``make signoff`` (``signoff run signoff/cgm_bias.toml``). The replica, error amplifier and start-up are simulated from their extracted layout, and the distribution, local diodes and wires from the schematic.
+- Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
+- Model: the model and prediction benches of the same ``make signoff``, from block runs on the extracted core.
+
+Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS with low rsil). Rows with ends run at 1.08 and 1.32 V and at -40 and 125 C at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 20 20
+
+   * - Row
+     - Limit
+     - Model
+     - Schematic
+     - Extracted
+   * - gm·R at tt, 27 C, 1.2 V
+     - 3.8 to 4.2
+     - 4.008
+     - 3.997
+     - 4.008
+   * - gm·R at each corner
+     - 3.6 to 4.4
+     - 3.945 to 4.040
+     - 3.931 to 4.032
+     - 3.946 to 4.040
+   * - gm·R deviation, every corner and end
+     - ±4%
+     - -1.94 to +1.40%
+     - -1.96 to +1.44%
+     - -1.94 to +1.37%
+   * - Servo gm·R mismatch, σ/mean at tt
+     - at most 2% (3σ 6%)
+     - 1.59%, 500 draws
+     - 1.32%, 30 samples
+     - 1.25%, 30 samples
+   * - Diode current mismatch, pooled variance at tt
+     - at most 1.0 %²
+     - 0.052 %², 500 draws
+     - 0.050 %², 30 samples
+     - 0.055 %², 30 samples
+   * - Loop phase margin, eight slices loaded
+     - at least 55°
+     -
+     - 66.3° at ff, 125 C, 1.32 V
+     - 65.6° at ff, 125 C, 1.32 V
+   * - Start-up after a 10 µs ramp to 1.08 V
+     - at most 5 µs
+     -
+     - 0.09 µs at ss_1p08V_m40C_rlow, 125 C
+     - 0.18 µs at ss_1p08V_m40C, 125 C
+   * - Supply current less delivered current, tt
+     - at most 0.6 mA
+     -
+     - 0.525 mA
+     - 0.527 mA
+   * - Model against transistors, gm·R deviation
+     - at most 1 pp
+     - 0.039 pp at ff, 125 C, 1.08 V
+     -
+     -
+   * - Slice current noise at 1 MHz, tt (stretch)
+     - at most 20 pA/√Hz
+     - 33.5 pA/√Hz
+     - 33.6 pA/√Hz (40.5 at ss_1p08V_m40C_rlow)
+     - 33.7 pA/√Hz (40.7 at ss_1p08V_m40C_rlow)
+   * - Bias generator's share of that noise (stretch, own row)
+     - at most 20 pA/√Hz
+     - 15.6 pA/√Hz
+     - 15.7 pA/√Hz (14.5 to 18.8)
+     - 15.7 pA/√Hz (14.5 to 18.9)
+   * - Supply rejection at 10 kHz (stretch)
+     - at least 34 dB
+     -
+     - 32.1 dB at tt, 18.6 dB at ss_1p08V_m40C_rlow
+     - 31.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
+
+The gm·R mismatch of the 30 transistor samples is known to about ±13%. The model's 500 draws give 1.59%, with the trio at 1.29%, the sense copies at 0.55%, the step path at 0.50%, the local diodes and slices at 0.45%, the amplifier's input pair at 0.17% and the distribution master at 0.12%. The group shares of ``make mismatch`` on the schematic (doc/mismatch.rst) are 1.28, 0.58, 0.55, 0.33 and 0.25% for the same groups.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (doc/plots.py) from the runs that ``make signoff`` leaves in build/signoff/cgm_bias: spec/values.csv, the loop gain, start-up and noise raw files, the Monte Carlo samples' logs and the prediction bench's record.
+
+.. image:: gmr_temperature.png
+
+gm·R deviation against temperature at six temperatures and both supply ends, from the stretch rows gmr_temperature (transistors), model_temperature (model) and peer_temperature (a plain beta multiplier). The shaded band is the ±4% of the specification.
+
+.. image:: loop_gain.png
+
+.. image:: startup.png
+
+.. image:: mismatch.png
+
+.. image:: noise.png
+
+The slice current noise above 100 kHz is set by the local diode, the slice's own 20 kΩ gate resistor and the output mirrors. The gate resistor alone gives 28.3 pA/√Hz at 1 MHz, which is why the total misses 20 pA/√Hz while the bias generator's share meets it.
+
+.. image:: servo_core_layout.png
+
+Error and noise model
+---------------------
+
+The model (model/) takes its parameters from block simulations at the same corner and supply and temperature point, made by the model bench through the sign-off header and netlist, and solves the servo with them. The block runs are:
+
+- the replica alone, with ga swept, to find its own lock and the drain voltages there;
+- the replica with da, db and vbp held at those voltages, each of ga, vc and gb swept by ±40 mV, which gives IA, IC and IB against gate voltage, the sense transresistances ρ_A and ρ_B, and the loads' gm/I;
+- the replica with ga held and the string free, which gives the step ΔV = λ·IB and the tap position of vc;
+- the error amplifier held at two outputs 20 mV apart by a shifted follower, which gives its gain and its systematic offset at the lock;
+- the distribution feeding the eight local diodes at the lock's vbp and vcasp, which gives the copy ratio μ = I_d/Ic;
+- one local diode fed from a current source with its slice, which gives the slice's gm against the diode current, and the reference resistor;
+- for noise, the servo core closed with the distribution as its load (noise at vbp and vcasp) and the distribution with one slice driven from vbp and vcasp (transfers and the local noise).
+
+The equations, one function each in model/equations.py, are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Quantity
+     - Equation
+   * - Step
+     - ΔV = λ·IB, with IB = I_MB(ga - ΔV) solved for IB
+   * - Servo condition
+     - ρ_A·IA - ρ_B·IB + V_os + (ga - ga0)/A = 0, solved for ga
+   * - Centre tap
+     - vc = ga - κ·ΔV, Ic = I_MC(vc)
+   * - Secant gm of one unit
+     - gm_sec = (IA/N_A - IB/N_B)/ΔV
+   * - Delivered current
+     - I_d = μ·Ic
+   * - Slice gm
+     - gm_s(I_d), a power law fitted to the slice runs
+   * - gm·R
+     - gm_s·R_ref
+   * - Slice current noise
+     - S_i = Σ |T_k|²·S_k + S_local, over the core's lines vbp and vcasp
+
+gm·R then factors as (ρ - 1)/(N_B·γ) · R_ref/R_step · (W_s/W_u)/s · f_slice, where ρ is the density ratio of MA to MB, γ = Is/IB, s the secant gm over MC's tangent gm, and f_slice the slice's gm over eight MC units' tangent gm. Each factor's change from tt, 27 C, 1.2 V, in %, from the prediction bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 10
+
+   * - Point
+     - ρ - 1
+     - 1/γ
+     - R_ref/R_step
+     - 1/s
+     - f_slice
+     - gm·R
+   * - tt, -40 C, 1.32 V
+     - 0.00
+     - -0.32
+     - 0.00
+     - -0.10
+     - -0.41
+     - -0.84
+   * - tt, 125 C, 1.08 V
+     - +0.32
+     - +0.07
+     - 0.00
+     - +0.40
+     - -0.09
+     - +0.70
+   * - ss_1p08V_m40C, -40 C, 1.08 V
+     - +0.17
+     - -1.19
+     - 0.00
+     - +0.15
+     - -0.70
+     - -1.57
+   * - ss_1p08V_m40C_rlow, -40 C, 1.32 V
+     - 0.00
+     - -0.56
+     - 0.00
+     - +0.85
+     - -2.22
+     - -1.94
+   * - ff_1p32V_125C, 125 C, 1.08 V
+     - +0.72
+     - +0.08
+     - 0.00
+     - +0.86
+     - -0.26
+     - +1.40
+
+The slice term is the largest. The slice's drain sits at 0.6 V while MC's drain follows vdd - V_SG, and the distribution's copy ratio moves with the outputs' drain voltage, so f_slice carries the supply and process terms that the ratios do not cancel. The resistor ratio holds to 0.01%. At tt the amplifier's systematic offset (-0.61 mV) raises ρ from 9 to 9.03.
+
+The model's agreement with the transistors on gm·R deviation (row model_agreement, in percentage points, absolute):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - 1.08 V, -40 C
+     - 1.08 V, 125 C
+     - 1.32 V, -40 C
+     - 1.32 V, 125 C
+   * - tt
+     - 0.004
+     - 0.003
+     - 0.000
+     - 0.006
+   * - ss_1p08V_m40C
+     - 0.009
+     - 0.022
+     - 0.004
+     - 0.002
+   * - ff_1p32V_125C
+     - 0.000
+     - 0.039
+     - 0.003
+     - 0.019
+   * - ss_1p08V_m40C_rlow
+     - 0.014
+     - 0.014
+     - 0.004
+     - 0.011
+
+The agreement is close because the block runs hold the trio drains, vbp and vcasp at the replica's own lock, so the model differs from the whole circuit only by the amplifier's finite gain and offset, by the start-up's leak into sb and by the supply's source resistance. The model's Monte Carlo draws each group's threshold and current factor from the kit's own mismatch constants (read from its lv MOS mismatch library) and the device sizes in the schematics, shifts the measured curves and ratios by them and solves the servo again. It leaves out rsil mismatch and the amplifier's load and output stage. The noise model treats the servo's noise on vbp and on vcasp as uncorrelated.
+
+Beside a beta multiplier
+------------------------
+
+A plain beta multiplier in the same kit and supply (benches/peer/) shows what the servo is for. It has a 1:4 pair of 2/0.6 µm units with an rsil source resistor, a simple pMOS mirror and a transistor start-up, and feeds the same local diode and slice. It was sized once, for gm·R = 4.0 at tt, 27 C, 1.2 V. Its rows are stretch rows and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (extracted run)
+     - Servo
+     - Beta multiplier
+   * - gm·R deviation, four corners at both supply and temperature ends
+     - -1.94 to +1.37%
+     - -13.08 to +3.45%
+   * - The same at six temperatures
+     - -1.94 to +1.37%
+     - -13.08 to +3.78%
+   * - gm·R mismatch, σ/mean, 30 samples at tt
+     - 1.25%
+     - 2.39%
+
+The beta multiplier moves by about 7.5% between the supply ends, because the drain of its wide device follows vdd at L = 0.6 µm, and slow MOS with low rsil pulls it down by another 8%. Its mismatch is one diode and slice against eight in the servo's mean, plus its core.
+
+What is not met
+---------------
+
+The open items are listed in signoff/pending. Two stretch rows of the specification are missed:
+
+- Slice current noise at 1 MHz: 33.0 to 40.7 pA/√Hz against 20. The bench slice's own 20 kΩ gate resistor gives 28.3 pA/√Hz alone, so the row cannot be met with the specified gate network. The bias generator's share is 14.5 to 18.9 pA/√Hz.
+- Supply rejection at 10 kHz: 31.8 dB at tt and 18.5 dB at ss_1p08V_m40C_rlow against 34. The trio drains sit at vdd - V_SG and no trio cascode fits at 1.08 V. Four attempts are recorded in the design review.
+
+The start-up cell's own leak row misses at two crossed corners outside the sign-off configuration (15.8 nA at sf, 125 C and 15.3 nA at ff with high rsil, 125 C, against 10 nA at IB = 32 µA). In the servo, IB there is 17 to 23 µA and gm·R is within 2.8% of typical.

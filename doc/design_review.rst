@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - blocks gmr_mismatch
      - Slice, diodes and trio at L = 0.6 µm, four unit instances a trio device, long-L copies, W_d = W_s/2.
      - gmr_mismatch and slice_mismatch, 30 samples at tt.
-     - First circuit: gm·R mismatch 2.11% σ/mean against 2%, diode current variance 0.033 %². After M-1, 1.42% and 0.056 %² on the extracted core.
+     - First circuit: gm·R mismatch 2.11% σ/mean against 2%, diode current variance 0.033 %². After M-1, 1.42% and 0.056 %² on the extracted core, and 1.25% and 0.055 %² in the latest run, within the ±13% scatter of a 30-sample σ.
    * - DR-5
      - tt: the diodes ran at a lower current density than MC, so slice gm fell 6%.
      - blocks function_tt
@@ -54,7 +54,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - eats loop_pm
      - sa and sb have equal rsil strings and equal amplifier inputs, so their RC products are equal. The poles on the IA side were not placed by hand, and the loop gain is measured instead.
      - loop_pm, with the loop broken at ga by voltage and current injection.
-     - First circuit: unity gain at 1.4 to 2.8 MHz, phase margin 62.3 degrees or more. With the 2.8 pF Miller capacitor, 65.7 degrees or more on the extracted core.
+     - First circuit: unity gain at 1.4 to 2.8 MHz, phase margin 62.3 degrees or more. With the 2.8 pF Miller capacitor, 65.6 degrees or more on the extracted core.
    * - DR-8
      - 1 MHz: the 20 kΩ gate resistor alone gives about 40 pA/√Hz at the slice.
      - stretch only
@@ -94,7 +94,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - blocks gmr_mismatch
      - MA and MC at six units each (IA = 13.5 IB keeps MA at nine times MB's density), XND and XNS at 32/8 µm, XPB, XPI and XSB at L = 4 µm, the delivered current kept at MC's density by 12 master units against 8 output units.
      - ``make mismatch`` (by group, on the schematic, in doc/mismatch.rst) and the gmr_mismatch row.
-     - Trio 1.63 to 1.28%, step path 1.09 to 0.55%, sense 0.56 to 0.58%. gmr_mismatch 1.42% on the extracted core. Supply current 0.525 mA.
+     - Trio 1.63 to 1.28%, step path 1.09 to 0.55%, sense 0.56 to 0.58%. gmr_mismatch 1.42% on the extracted core (1.25% in the latest run). Supply current 0.525 mA (0.527 mA with the output filter).
    * - DR-9
      - ss_1p08V_m40C_rlow, 125 C, 1.08 V: an nMOS cascode on the trio drains does not fit, and the trio drains follow the supply.
      - psrr (stretch)
@@ -118,7 +118,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - every row unmeasured
      - Lock and IB come from sb over a bench copy of the sense string (benches/sense_copy.sp). The headroom row runs in its own schematic configuration.
      - Every row of the specification on the extracted core.
-     - All binding rows measured and met except model_agreement, which has no model yet.
+     - All binding rows measured and met.
    * - DR-12
      - A fault patch to a drawn cell's schematic alone only shows as an LVS mismatch.
      - faults check
@@ -130,13 +130,13 @@ A second review read the first circuit as built and the plan for closing the cor
      - fails LVS or loop_pm
      - Xcomp is six 17.5 µm units in both the schematic and the layout, 2.8 pF.
      - LVS of error_amp, loop_pm on the extracted core.
-     - LVS match, loop_pm 65.7° or more.
+     - LVS match, loop_pm 65.6° or more.
    * - DR-17
      - The model's block benches cannot reach vc or the trio drains inside a drawn replica.
      - model_agreement unmeasured
-     - vc and da are ports of the drawn replica, beside vbp and db.
-     - replica_cell on the extracted replica alone.
-     - One crossing of sa - sb at tt, ss and ff (ga 0.570, 0.610 and 0.573 V).
+     - vc and da are ports of the drawn replica, beside vbp and db. The model bench drives the extracted replica at ga, vc and gb and holds da, db and vbp.
+     - replica_cell on the extracted replica alone. The model bench on the extracted core.
+     - One crossing of sa - sb at tt, ss and ff (ga 0.570, 0.610 and 0.573 V). model_agreement measured and met at every corner and end (third table).
    * - X-1
      - Crossed corners of the specification's ranges (next table).
      - every row
@@ -203,7 +203,7 @@ The slow-MOS, low-rsil crossing stays a corner of the project's configuration (s
 The model, the peer and the noise filter
 ----------------------------------------
 
-A third review read the plan for the error and noise model, the peer bench and the datasheet. Its findings are DR-14 to DR-18. Results come from ``signoff run signoff/cgm_bias.toml`` on the extracted replica, error amplifier and start-up, run on 2026-12-20, unless a row names another run.
+A third review read the plan for the error and noise model, the peer bench and the datasheet. Its findings are DR-14 to DR-16 and DR-18. DR-17 is in the table above. Results come from ``signoff run signoff/cgm_bias.toml`` on the extracted replica, error amplifier and start-up, run on 2026-12-20, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -226,22 +226,16 @@ A third review read the plan for the error and noise model, the peer bench and t
      - fails model_agreement
      - The model bench prints the absolute difference as agree_pp and the signed one as model_minus_transistor_pp.
      - model_agreement at the four corners, each at 1.08 and 1.32 V and -40 and 125 C.
-     - 0.039 pp or less. The signed difference runs from -0.016 to +0.039 pp.
+     - 0.039 pp or less. The signed difference runs from -0.022 to +0.039 pp.
    * - DR-16
      - A filter on the output mirror gates with a bypass that conducts only at large signals leaves 0.28 V to settle through a 2 µs time constant.
      - fails startup
      - The vbp and vcasp lines into the outputs each have a 200 kΩ rppd and cmim to vdd (about 4 µs on vbp). Transmission gates short both until a timer, started by the supply and by XPC's current, opens them 12.7 to 18 µs after the ramp starts. Three earlier tries failed, listed in doc/failures.rst.
      - startup at the four corners and both temperature ends, noise_bias, loop_pm, gmr.
-     - Start-up 0.27 µs or less. The bias generator's share of the noise is 14.5 to 18.9 pA/√Hz against 101 to 135 before. Loop margin 65.6° or more.
-   * - DR-17
-     - The model's block benches cannot reach vc or the trio drains inside a drawn replica.
-     - model_agreement unmeasured
-     - The model bench drives the extracted replica at ga, vc and gb and holds da, db and vbp, all ports of the drawn cell.
-     - The model bench on the extracted core.
-     - model_agreement measured and met at every corner and end.
+     - Start-up 0.18 µs or less. The bias generator's share of the noise is 14.5 to 18.9 pA/√Hz against 101 to 135 before. Loop margin 65.6° or more. Start-up at the seven crossed corners 0.1 µs or less (``signoff sim`` of the startup bench at the crossings).
    * - DR-18
      - The locked rows give gm·R at -40 and 125 C only, so a temperature curve is a straight line.
      - datasheet curves
      - Stretch rows gmr_temperature, model_temperature and peer_temperature run at -40, -7, 26, 59, 92 and 125 C at both supply ends.
      - The datasheet's temperature curves.
-     - 48 points a row. gm·R deviation is -2.02 to +1.74% on the transistors and -2.02 to +1.78% from the model.
+     - 48 points a row. gm·R deviation is -1.94 to +1.37% on the transistors and -1.94 to +1.40% from the model.

@@ -51,7 +51,7 @@ The first bias lines moved V_SD of the mains by 17 to 20 mV between 1.08 and 1.3
 Bias sinks that slowed the loop
 -------------------------------
 
-Loop phase margin fell to 35° at ff, 125 C, 1.32 V once the cascode bias sinks mirrored the step-current node ni, because their 512 µm² of gate area sat on ni, a node inside the loop. The sinks now mirror a small diode of their own (XNJ), fed by a quarter-size copy of XPB. With four times the area in XND and XNS, ni still limited the margin to about 51°, so the Miller capacitor went from 1.84 to 2.8 pF. The worst margin is now 65.7° on the extracted core (ff, 125 C, 1.32 V).
+Loop phase margin fell to 35° at ff, 125 C, 1.32 V once the cascode bias sinks mirrored the step-current node ni, because their 512 µm² of gate area sat on ni, a node inside the loop. The sinks now mirror a small diode of their own (XNJ), fed by a quarter-size copy of XPB. With four times the area in XND and XNS, ni still limited the margin to about 51°, so the Miller capacitor went from 1.84 to 2.8 pF. The worst margin is now 65.6° on the extracted core (ff, 125 C, 1.32 V).
 
 Sensed ratio that followed the supply
 -------------------------------------

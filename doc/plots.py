@@ -21,7 +21,7 @@ from tools import raw  # noqa: E402
 RUN = ROOT / "build/signoff/cgm_bias/spec"
 CORNERS = ["tt", "ss_1p08V_m40C", "ff_1p32V_125C", "ss_1p08V_m40C_rlow"]
 WHERE = re.compile(r"^(?P<corner>\S+)(?: temp=(?P<temp>\S+))?(?: vdd=(?P<vdd>\S+))?$")
-SOURCE = "signoff run signoff/cgm_bias.toml"
+SOURCE = "make signoff"
 
 
 def log(message):
@@ -85,7 +85,7 @@ def temperature(table):
     for axis in axes[:, 0]:
         axis.set_ylabel("gm·R deviation (%)")
     axes[0, 0].legend(fontsize=6, ncol=2)
-    figure.suptitle(f"gm·R against temperature (transistors and model's block runs on the extracted core, {SOURCE})",
+    figure.suptitle(f"gm·R against temperature (extracted core, model from its block runs, {SOURCE})",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/gmr_temperature.png", dpi=90)
@@ -150,7 +150,7 @@ def mismatch():
     axis.legend(fontsize=7)
     axis.set_title(f"Mismatch at tt: transistors {100 * np.std(samples, ddof=1) / np.mean(samples):.2f}% "
                    f"and model {100 * np.std(model, ddof=1) / np.mean(model):.2f}% sigma/mean\n"
-                   f"(transistors and model's block runs on the extracted core, {SOURCE})", fontsize=9)
+                   f"(extracted core, model from its block runs, {SOURCE})", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/mismatch.png", dpi=90)
     plt.close(figure)
@@ -170,7 +170,7 @@ def noise():
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     axis.set_title(f"Slice current noise at tt, 27 C, 1.2 V\n"
-                   f"(transistors and model's block runs on the extracted core, {SOURCE})", fontsize=9)
+                   f"(extracted core, model from its block runs, {SOURCE})", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/noise.png", dpi=90)
     plt.close(figure)

@@ -10,6 +10,8 @@ and the centre device MC (six units) carries the slice's current density. Low-vo
 
 Each mirror family has its own cascode bias line. A diode at about 2.7 times the mains' density sets the cascode gates, so the mains' V_SD tracks their V_DSsat over process and temperature: vcasa serves the trio loads, the step-current copy and the two sense copies, and vcasp serves XPC and the eight outputs. The sense copies are cascoded too, so the sensed ratio does not depend on their drain voltage.
 
+The outputs take their gate and cascode lines through RC filters (200 kΩ of rppd and cmim to vdd, about 4 µs on the gate line), which keep the servo's small-current mirrors, sense network and amplifier out of the slice current at 1 MHz. Transmission gates short both filters at power-up. A timer, which charges only while the supply is up and XPC draws current, opens them 13 to 18 µs after a 10 µs ramp starts, once the servo has settled at every corner.
+
 The start-up circuit acts on the sense node sb rather than on ga. It lifts sb while IB is near zero and pulls it down far above nominal IB, so the amplifier itself moves ga and the two never drive ga against each other. Its pull-down is a thick-oxide nMOS, which stays off with its gate a little above ground at ff, 125 C.
 
 ```
@@ -25,7 +27,7 @@ The start-up circuit acts on the sense node sb rather than on ga. It lifts sb wh
   start-up: lifts sb while IB is near zero, pulls sb down far above nominal IB
 
  drawn cells: replica (trio, loads, strings, bias lines, sense copies), error_amp, startup
- schematic:   servo_core (wiring of the three drawn cells), distribution, local diodes, wires
+ schematic:   servo_core (wiring of the three drawn cells), distribution with its filters and timed bypass, local diodes, wires
 ```
 
 ## Ports
@@ -67,16 +69,16 @@ The figures below come from `make signoff`, run on 2026-12-20. Rows marked "extr
 
 | Row | Limit | At tt, 27 C, 1.2 V | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
-| gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.013 | 3.948 (ss_1p08V_m40C), 4.060 (ff_1p32V_125C) | extracted core | met |
-| gm·R deviation from tt | ±4% | -0.86% to +0.89% at the supply and temperature ends | -2.02% (ss_1p08V_m40C_rlow, -40 C, 1.32 V), +1.74% (ff, 125 C) | extracted core | met |
-| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.42%, 30 samples | | extracted core | met |
-| Diode current mismatch, pooled variance | at most 1.0 %² | 0.056 %², 30 samples | | extracted core | met |
-| Loop phase margin, eight slices loaded | at least 55° | 67.0° to 72.3° at the ends | 65.7° (ff, 125 C, 1.32 V) | extracted core | met |
-| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0 µs (settled before the ramp ends) | 0.05 µs (ss_1p08V_m40C_rlow, 125 C) | extracted core | met |
-| Supply current less delivered current | at most 0.6 mA | 0.525 mA | | extracted core | met |
-| Model against transistors | at most 1 pp | | | | not built, open |
-| Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 117 pA/√Hz | 138 pA/√Hz (ff_1p32V_125C) | extracted core | missed |
-| Supply rejection at 10 kHz (stretch) | at least 34 dB | 33.3 dB | 18.2 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
+| gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.008 | 3.946 (ss_1p08V_m40C), 4.040 (ff_1p32V_125C) | extracted core | met |
+| gm·R deviation from tt | ±4% | -0.84% to +0.70% at the supply and temperature ends | -1.94% (ss_1p08V_m40C_rlow, -40 C, 1.32 V), +1.37% (ff, 125 C, 1.08 V) | extracted core | met |
+| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.25%, 30 samples | | extracted core | met |
+| Diode current mismatch, pooled variance | at most 1.0 %² | 0.055 %², 30 samples | | extracted core | met |
+| Loop phase margin, eight slices loaded | at least 55° | 67.0° to 72.3° at the ends | 65.6° (ff, 125 C, 1.32 V) | extracted core | met |
+| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0.02 µs | 0.18 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
+| Supply current less delivered current | at most 0.6 mA | 0.527 mA | | extracted core | met |
+| Model against transistors, gm·R deviation | at most 1 pp | 0.006 pp or less at the ends | 0.039 pp (ff, 125 C, 1.08 V) | model from block runs of the extracted core | met |
+| Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 33.7 pA/√Hz | 40.7 pA/√Hz (ss_1p08V_m40C_rlow) | extracted core | missed |
+| Supply rejection at 10 kHz (stretch) | at least 34 dB | 31.8 dB | 18.5 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
 
 The project adds rows of its own:
 
@@ -84,7 +86,7 @@ The project adds rows of its own:
 |---|---|---|---|
 | Sense level at ss_1p08V_m40C | at most 0.3 V | 0.158 V | extracted core |
 | Highest sense level, every corner and end | at most 0.35 V | 0.297 V (ss_1p08V_m40C_rlow, 125 C, 1.08 V) | extracted core |
-| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 4.5e-7 | extracted core |
+| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 6.2e-6 | extracted core |
 | Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.3 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
 | Error amplifier gain | at least 60 dB | 64.5 to 66.5 dB | extracted amplifier |
 | Error amplifier offset, σ | at most 0.7 mV | 0.40 mV, 30 samples | extracted amplifier |
@@ -92,10 +94,40 @@ The project adds rows of its own:
 | Start-up leak into sb at IB = 32 µA | at most 10 nA | 4.0 nA or less | extracted start-up |
 | Start-up pull from sb at IB = 90 µA | at least 1 µA | 3.9 to 10.5 µA | extracted start-up |
 | Crossings of sa - sb, replica alone, ga from 0 to vdd | exactly 1 | 1 at tt, ss and ff | extracted replica |
+| Model's predicted gm·R at tt (model_gmr) | 3.8 to 4.2 | 4.008 | model from block runs of the extracted core |
+| Bias generator's share of the slice noise at 1 MHz (noise_bias, stretch) | at most 20 pA/√Hz | 15.7 pA/√Hz at tt, 14.5 to 18.9 over the corners | extracted core |
+| gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.94% to +1.37% | extracted core |
+| The same, predicted by the model (model_temperature, stretch) | ±4% | -1.94% to +1.40% | model from block runs of the extracted core |
 
 The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock, with sa - sb within 2 mV and IB between half and twice its nominal 21 µA, and reports no figure otherwise. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
 Every row that is not met stands in `signoff/pending` with its best figure and reason, together with the parts that are not built yet.
+
+The datasheet (doc/datasheet.rst) has the curves, the model's error terms and the noise, each with the run that made it.
+
+## Error and noise model
+
+The model (model/) solves the servo from block runs that the model bench makes at the same corner and point: the replica's IA, IC and IB against gate voltage with its drains held at the lock, its sense and step ratios, the amplifier's gain and offset, the distribution's copy ratio and the slice's gm against its diode current. It predicts gm·R and its deviation from tt over temperature and supply, the slice-to-slice and servo mismatch by 500 Monte Carlo draws over the kit's own mismatch constants, and the slice current noise spectrum. The model bench also runs the whole circuit at the same point, and the row model_agreement holds the two deviations within 1 percentage point at every corner and end. The row model_gmr holds the model's predicted gm·R at tt, so that a wrong sense ratio, which moves the model's prediction with the circuit, is caught (tests/faults/sense_ratio.patch).
+
+| Figure at tt | Model | Transistors | Source of the transistor figure |
+|---|---|---|---|
+| gm·R | 4.008 | 4.008 | extracted core |
+| Servo gm·R mismatch, σ/mean | 1.59% (500 draws) | 1.25% (30 samples) | extracted core |
+| Diode current mismatch, pooled variance | 0.052 %² | 0.055 %² | extracted core |
+| Slice current noise at 1 MHz | 33.5 pA/√Hz | 33.7 pA/√Hz | extracted core |
+| Bias generator's share of that noise | 15.6 pA/√Hz | 15.7 pA/√Hz | extracted core |
+
+## Beside a beta multiplier
+
+A plain beta multiplier in the same kit and supply (benches/peer/), sized once for gm·R = 4.0 at tt and feeding the same local diode and slice, runs beside the servo in stretch rows that gate nothing.
+
+| Figure | Servo | Beta multiplier |
+|---|---|---|
+| gm·R deviation, four corners at both supply and temperature ends | -1.94% to +1.37% | -13.08% to +3.45% |
+| gm·R deviation at six temperatures | -1.94% to +1.37% | -13.08% to +3.78% |
+| gm·R mismatch, σ/mean, 30 samples at tt | 1.25% | 2.39% |
+
+All figures in both tables come from `make signoff` on 2026-12-20.
 
 ## Getting started
 
@@ -113,11 +145,11 @@ To run the tests that CI runs (pytest, the list of open items, the layout drawn 
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/cgm_bias.toml | models | every row of the specification on the extracted core, and the Miller capacitor fault |
+| signoff/cgm_bias.toml | models | every row of the specification on the extracted core, the model and the peer, and the Miller capacitor and sense-ratio faults |
 | signoff/servo_core.toml | analog | DRC, LVS and extraction of the three drawn cells, one testbench on each cell alone, and the start-up wiring fault |
 | signoff/headroom.toml | models | the saturation margins, on the schematic |
 
-A whole run takes about 4 minutes on 8 cores. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
+A whole run takes about 7 minutes on 8 cores. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
 
 The IP has no logic, so the specification's items for logic (a self-checking bench, a reset test in Icarus and the stock OpenROAD flow) apply to nothing.
 
@@ -131,7 +163,9 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 | `make robust` | supply steps of ±100 mV, a dip to 0.5 V, a drop to 0 V, a 1 ms ramp and a start from ga at the supply, at the four corners and both temperature ends |
 | `make crossed` | each block's shortest testbench at the crossings of the specification's ranges (fast MOS with high rsil, sf and fs, cap corners against the loop) |
 | `make mismatch` | gmr_mismatch broken down by device group, 30 samples a group on the schematic |
+| `make noise` | slice current noise at 1 MHz broken down by device group, on the schematic, into doc/noise.rst |
 | `make picture` | the picture of the drawn core in doc/ |
+| `make plots` | the datasheet's curves in doc/, from the runs that the last `make signoff` left under build/signoff/cgm_bias |
 
 ## Repository
 
@@ -139,8 +173,9 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 |---|---|
 | circuits | one subcircuit a file: replica, error_amp, startup, servo_core, distribution, local_diode, cgm_bias |
 | layout | one Magic script a drawn cell, the EXTBlock step and the picture script |
-| benches | ngspice decks, the gm·R and mismatch command testbenches, the slice load and the crossed corners |
-| tools | raw-file reader, gm·R arithmetic, typical-header rewrite, mismatch grouping |
+| benches | ngspice decks, the gm·R, model and mismatch command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
+| model | the error and noise model: block runs, servo equations, Monte Carlo over the kit's mismatch constants, noise |
+| tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, ngspice runs, mismatch and noise grouping |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
 | tests | pytest; inputs that the project writes are in tests/cases, planted faults in tests/faults |
-| doc | design review table, mismatch breakdown, design failures, layout picture |
+| doc | datasheet and its curves (doc/plots.py), design review table, mismatch and noise breakdowns, design failures, layout picture |
