@@ -128,6 +128,13 @@ def main(arguments):
         record["points"].append({"vdd": vdd, "temp": temp, "model": prediction.gmr, "transistors": transistors,
                                  "model_pct": model_pct, "transistor_pct": transistor_pct,
                                  "lock": dataclasses.asdict(prediction.lock)})
+
+    # Name the end where model and transistors differ most
+    differences = [(point_name(point["vdd"], point["temp"]), point["model_pct"] - point["transistor_pct"])
+                   for point in record["points"]]
+    label, signed = equations.worst(differences)
+    log(f"largest difference {signed:+.4f} pp at {label}")
+    record["worst"] = {"point": label, "difference_pp": signed}
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     return 0
 

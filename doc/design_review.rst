@@ -154,7 +154,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - every row
      - None needed.
      - ``make robust`` at the four corners and both temperature ends.
-     - Every case relocked, and the slice current came back to within 0.0001% of its settled value. A -100 mV step from 1.08 V (to 0.98 V, below the range) moved it by up to 11.8% at ss_1p08V_m40C_rlow, 125 C while it lasted.
+     - Every case relocked, and the slice current came back to within 0.0001% of its settled value. Rerun with the output filter and its timed bypass: every case relocked, within 0.06% of its settled value at the end of each run. A -100 mV step from 1.08 V (to 0.98 V, below the range) moved it by up to 11.8% at ss_1p08V_m40C_rlow, 125 C while it lasted (12.3% with the filter).
 
 Crossed corners, from ``make crossed`` on the drawn core (each figure is the worst at that corner over 1.08 and 1.32 V, and over both temperature ends where the row asks):
 

@@ -195,3 +195,25 @@ def test_mismatch_section_fails(old, new):
 def test_header_error_is_value_error():
     assert issubclass(HeaderError, ValueError)
     print("header: HeaderError is a ValueError")
+
+
+# Point rewrite
+
+def test_ss_header_to_another_point(tmp_path):
+    print("header: ss header moved to 1.32 V, 125 C with its sections kept")
+    result = header.to_point(ss_text(), "1.32", "125")
+    lines = result.splitlines()
+    assert ".temp 125" in lines
+    assert ".param vdd=1.32" in lines
+    assert any(line.endswith("mos_ss") for line in lines)
+    assert not any(line.endswith("mos_tt") for line in lines)
+    assert lines[0].startswith("* ") and "vdd=1.32 temp=125" in lines[0]
+
+    # write it, and refuse to write over the source
+    source = tmp_path / "corner.spice"
+    source.write_text(ss_text())
+    target = tmp_path / "point.spice"
+    assert header.write_point(source, target, 1.08, -40.0) == target.read_text()
+    assert ".temp -40" in target.read_text().splitlines()
+    with pytest.raises(ValueError):
+        header.write_point(source, source, 1.08, -40.0)
