@@ -38,11 +38,7 @@ plots:
 	$(PYTHON) doc/plots.py
 
 pending:
-	@echo "Open items in signoff/# Datasheet curves from the last make signoff
-plots:
-	$(PYTHON) doc/plots.py
-
-pending:"
+	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
 gmr:
