@@ -106,7 +106,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - psrr (stretch)
      - (1) Amplifier and XNK0 fed from a clean supply: no change. (2) XPA 12% wider, trio drains 10 to 20 mV higher: 18.3 to 17.9 dB at ss_1p08V_m40C_rlow. (3) Cascodes on both sense copies: tt 30.1 to 33.6 dB, ss 25.4 to 27.3 dB, ff 30.3 to 34.0 dB, ss_1p08V_m40C_rlow 17.9 to 18.3 dB, kept. (4) Output and XPC cascodes at L = 1 µm: tt 34.4 dB, ss_1p08V_m40C_rlow 18.7 dB, but headroom -38 mV, reverted.
      - psrr stretch row at the four corners.
-     - 33.3, 27.1, 33.8 and 18.2 dB at tt, ss, ff and ss_1p08V_m40C_rlow on the extracted core (open).
+     - 33.3, 27.1, 33.8 and 18.2 dB at tt, ss, ff and ss_1p08V_m40C_rlow on the extracted core (open). With the output filter (DR-16), 31.8, 26.5, 33.2 and 18.5 dB.
    * - DR-10
      - 125 C: the cascode of XPC (ff, -58 mV) and an output cascode (ss_1p08V_m40C_rlow, 1.08 V, -32 mV) leave saturation.
      - blocks the headroom row
@@ -232,7 +232,7 @@ A third review read the plan for the error and noise model, the peer bench and t
      - fails startup
      - The vbp and vcasp lines into the outputs each have a 200 kΩ rppd and cmim to vdd (about 4 µs on vbp). Transmission gates short both until a timer, started by the supply and by XPC's current, opens them 12.7 to 18 µs after the ramp starts. Three earlier tries failed, listed in doc/failures.rst.
      - startup at the four corners and both temperature ends, noise_bias, loop_pm, gmr.
-     - Start-up 0.18 µs or less. The bias generator's share of the noise is 14.5 to 18.9 pA/√Hz against 101 to 135 before. Loop margin 65.6° or more. Start-up at the seven crossed corners 0.1 µs or less (``signoff sim`` of the startup bench at the crossings).
+     - Start-up 0.18 µs or less. The bias generator's share of the noise is 14.5 to 18.9 pA/√Hz against 101 to 135 before, and the slice current noise 33.0 to 40.7 pA/√Hz against 106 to 138. Loop margin 65.6° or more. Supply rejection at 10 kHz fell by up to 1.5 dB (31.8 dB at tt). Start-up at the seven crossed corners 0.1 µs or less (``signoff sim`` of the startup bench at the crossings).
    * - DR-18
      - The locked rows give gm·R at -40 and 125 C only, so a temperature curve is a straight line.
      - datasheet curves
