@@ -196,7 +196,7 @@ The equations, one function each in model/equations.py, are:
    * - gm·R
      - gm_s·R_ref
    * - Slice current noise
-     - S_i = Σ |T_k|²·S_k + S_local, over the core's lines vbp and vcasp
+     - S_i = Σ \|T_k\|²·S_k + S_local, over the core's lines vbp and vcasp
 
 gm·R then factors as (ρ - 1)/(N_B·γ) · R_ref/R_step · (W_s/W_u)/s · f_slice, where ρ is the density ratio of MA to MB, γ = Is/IB, s the secant gm over MC's tangent gm, and f_slice the slice's gm over eight MC units' tangent gm. Each factor's change from tt, 27 C, 1.2 V, in %, from the prediction bench:
 
