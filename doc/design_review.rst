@@ -239,3 +239,9 @@ A third review read the plan for the error and noise model, the peer bench and t
      - Stretch rows gmr_temperature, model_temperature and peer_temperature run at -40, -7, 26, 59, 92 and 125 C at both supply ends.
      - The datasheet's temperature curves.
      - 48 points a row. gm·R deviation is -1.94 to +1.37% on the transistors and -1.94 to +1.40% from the model.
+   * - L-1
+     - Reading the loop gain curves of the last run: the broken-loop gain rises again near 11 to 21 MHz, to +9.2 dB at ss_1p08V_m40C_rlow, -40 C and -3.7 dB at ss_1p08V_m40C, 125 C. The peak was there before the output filter too (a copy with the earlier distribution gave +8.0 dB at ff, -40 C, 1.08 V).
+     - none shown
+     - None. Wherever the phase crosses -180° or -540° the gain is 14.6 dB or more below unity, so the peak does not encircle -1.
+     - The step bench, whose time step is capped at 5 ns, at the four corners and both supply and temperature ends (``signoff sim signoff/cgm_bias.toml step``).
+     - Residual ringing 3 µs after the step is 9.3e-6 of the first peak or less at all 16 points.

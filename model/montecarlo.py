@@ -89,7 +89,7 @@ def sample(blocks: Blocks, draw: Draw, only: str | None = None):
 
     # carry the master's current to each diode and slice
     exponent = eq.gm_exponent(blocks.slice_diode_current, blocks.slice_gm)
-    diode_ratio = kit_gm_ratio(blocks)
+    diode_ratio = diode_gm_ratio(blocks)
     currents, products = [], []
     for k in range(1, SLICES + 1):
         current = prediction.diode_current * (1 + draw.copy_error(f"xp{k}", master, blocks.output_gm_ratio,
@@ -104,7 +104,7 @@ def sample(blocks: Blocks, draw: Draw, only: str | None = None):
     return float(np.mean(products)), float(np.var(100.0 * (np.array(currents) / np.mean(currents) - 1), ddof=1))
 
 
-def kit_gm_ratio(blocks: Blocks) -> float:
+def diode_gm_ratio(blocks: Blocks) -> float:
     # gm/I of the local diode, from its voltage against current
     return float(np.polyfit(blocks.slice_bias, np.log(blocks.slice_diode_current), 1)[0])
 
