@@ -35,8 +35,9 @@ proc strip {x y1 y2} {
     rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
-proc track {y x1 x2} {
-    rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+proc track {y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - $h}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $h}]
 }
 
 # Run metal2 from a terminal to its channel track and drop a via there
@@ -126,32 +127,49 @@ place $p_diode $x_diode $y_pmos Xbias_diode
 place $p_tail $x_tail $y_pmos Xtail
 place $p_wide $x_wide $y_pmos Xsource
 
-# Place the input pair in ABBAABBA order and the long pull-up
-set pair_order {pos neg neg pos pos neg neg pos}
-set count [dict create pos 0 neg 0]
-for {set k 0} {$k < 8} {incr k} {
+# Place the input pair in ABBAABBA order between two end dummies
+# The dummies take the well-proximity shift of the row ends. Xkick_pull is
+# placed 8 um clear of the right dummy, where its gate line to vss drops over
+# the gate of Xref and misses the strips of the nMOS row.
+set pair_order {dummy pos neg neg pos pos neg neg pos dummy}
+set pair_units {}
+set count [dict create pos 0 neg 0 dummy 0]
+for {set k 0} {$k < [llength $pair_order]} {incr k} {
     set side [lindex $pair_order $k]
     dict incr count $side
     set x_unit($k) [expr {$x0 + 1.91 + 4.76 * $k}]
-    place $p_pair $x_unit($k) $y_pair Xin_${side}[dict get $count $side]
+    if {$side eq "dummy"} {
+        place $p_pair $x_unit($k) $y_pair Xin_dummy[dict get $count $side]
+    } else {
+        place $p_pair $x_unit($k) $y_pair Xin_${side}[dict get $count $side]
+        lappend pair_units $k
+    }
 }
-set x_pull [expr {$x0 + 79.0}]
+set pair_first [lindex $pair_units 0]
+set pair_last [lindex $pair_units end]
+set x_pull [expr {$x0 + 95.0}]
 place $p_pull $x_pull $y_pair Xkick_pull
 
-# Place the nMOS row, the mirror load in ABBA order
-set load_order {diode out out diode}
-set count [dict create diode 0 out 0]
-for {set k 0} {$k < 4} {incr k} {
+# Place the nMOS row, the mirror load in ABBA order between two end dummies
+set load_order {dummy diode out out diode dummy}
+set load_units {}
+set count [dict create diode 0 out 0 dummy 0]
+for {set k 0} {$k < [llength $load_order]} {incr k} {
     set side [lindex $load_order $k]
     dict incr count $side
     set x_load($k) [expr {$x0 + 6.72 + 10.8 * $k}]
     place $n_load $x_load($k) $y_nmos Xload_${side}[dict get $count $side]
+    if {$side ne "dummy"} {
+        lappend load_units $k
+    }
 }
-set x_drive [expr {$x0 + 49.85}]
-set x_follow [expr {$x0 + 60.65}]
-set x_kick [expr {$x0 + 67.38}]
-set x_sense [expr {$x0 + 70.04}]
-set x_ref [expr {$x0 + 84.2}]
+set load_first [lindex $load_units 0]
+set load_last [lindex $load_units end]
+set x_drive [expr {$x0 + 71.45}]
+set x_follow [expr {$x0 + 82.25}]
+set x_kick [expr {$x0 + 88.98}]
+set x_sense [expr {$x0 + 91.64}]
+set x_ref [expr {$x0 + 105.8}]
 place $n_drive $x_drive $y_nmos Xdrive
 place $n_follow $x_follow $y_nmos Xfollow
 place $n_short $x_kick $y_nmos Xkick
@@ -183,9 +201,11 @@ set x_array_end [expr {$x_array + $comp_pitch * $comp_columns}]
 set y_array_end [expr {$comp_pitch * $comp_rows}]
 
 # Draw the n-well and its tie under the vdd rail
+# The well reaches 3.2 um below the input pair, so that no pair unit sees a
+# well edge closer than 3 um.
 puts "error_amp: drawing wells, rails and wires"
 set x_well_end [expr {$x_wide + 63.5}]
-rect nwell [expr {$x0 - 0.8}] 10.3 $x_well_end 35.5
+rect nwell [expr {$x0 - 0.8}] 8.8 $x_well_end 35.5
 rect nsubdiff [expr {$x0 - 0.3}] 34.45 [expr {$x_well_end - 0.5}] 34.95
 rect nsc [expr {$x0 - 0.2}] 34.62 [expr {$x_well_end - 0.6}] 34.78
 rect metal1 [expr {$x0 - 0.5}] 34.2 [expr {$x_well_end - 0.3}] 35.2
@@ -232,7 +252,7 @@ for {set i 0} {$i <= 53} {incr i} {
 set y_pair_top [expr {$y_pair + 4.97}]
 set y_pair_bottom [expr {$y_pair - 4.97}]
 set y_pair_bar [expr {$y_pair + 5.22}]
-for {set k 0} {$k < 8} {incr k} {
+foreach k $pair_units {
     set x $x_unit($k)
     to_track [expr {$x + 1.44}] $y_pair_top [dict get $cp tail]
     via via1 $x $y_pair_bar
@@ -254,6 +274,18 @@ rect nsc [expr {$x0 - 0.2}] 10.92 [expr {$x_pull_source + 0.5}] 11.08
 rect metal1 [expr {$x0 - 0.3}] 10.85 [expr {$x_pull_source + 0.6}] 11.15
 via via1 $x_pull_source 11.0
 
+# Short the pair dummies to the tie, gate, drain and source
+foreach k [lsearch -all $pair_order dummy] {
+    set x $x_unit($k)
+    via via1 $x $y_pair_bar
+    strip $x $y_pair_bar 11.0
+    via via1 $x 11.0
+    foreach dx {-1.44 1.44} {
+        strip [expr {$x + $dx}] $y_pair_bottom 11.0
+        via via1 [expr {$x + $dx}] 11.0
+    }
+}
+
 # Wire the pull-up, source to vdd and gate to vss
 to_track [sd $x_pull 80 1 0] $y_pair [dict get $cn kick]
 strip $x_pull_source 11.0 34.2
@@ -265,10 +297,10 @@ strip $x_pull $y_pull_bar 0.5
 
 # Wire the mirror load, gates joined along the row
 set y_load_bar [expr {$y_nmos + 1.62}]
-rect metal1 [expr {$x_load(0) - 4.44}] [expr {$y_load_bar - 0.105}] [expr {$x_load(3) + 4.44}] [expr {$y_load_bar + 0.105}]
-via via1 $x_load(0) $y_load_bar
-to_track $x_load(0) $y_load_bar [dict get $cn nd]
-for {set k 0} {$k < 4} {incr k} {
+rect metal1 [expr {$x_load($load_first) - 4.44}] [expr {$y_load_bar - 0.105}] [expr {$x_load($load_last) + 4.44}] [expr {$y_load_bar + 0.105}]
+via via1 $x_load($load_first) $y_load_bar
+to_track $x_load($load_first) $y_load_bar [dict get $cn nd]
+foreach k $load_units {
     set x $x_load($k)
     strip [expr {$x + 4.69}] [expr {$y_nmos - 1.37}] 0.5
     if {[lindex $load_order $k] eq "diode"} {
@@ -276,6 +308,15 @@ for {set k 0} {$k < 4} {incr k} {
     } else {
         to_track [expr {$x - 4.69}] [expr {$y_nmos + 1.37}] [dict get $cn n1]
     }
+}
+
+# Short the load dummies to the vss rail
+foreach k [lsearch -all $load_order dummy] {
+    set x $x_load($k)
+    via via1 $x $y_load_bar
+    strip $x $y_load_bar 0.5
+    strip [expr {$x - 4.69}] [expr {$y_nmos - 1.37}] 0.5
+    strip [expr {$x + 4.69}] [expr {$y_nmos - 1.37}] 0.5
 }
 
 # Wire the output driver and the bias core devices
@@ -318,9 +359,18 @@ to_track $x_r1 $y_head [dict get $cn g]
 strip $x_r2 $y_head 0.5
 
 # Join the pb, a and out tracks of the two channels
-jumper [expr {$x0 + 62.0}] [dict get $cn pb] [dict get $cp pb]
-jumper [expr {$x0 + 75.0}] [dict get $cn a] [dict get $cp a]
-jumper [expr {$x0 + 100.0}] [dict get $cn out] [dict get $cp out]
+# The out jumper carries the whole of Xsource's current, so it is drawn
+# 0.8 um wide with two Via3 cuts at each end.
+set x_pb_jumper [expr {$x0 + 83.6}]
+set x_a_jumper [expr {$x0 + 96.6}]
+set x_out_jumper [expr {$x0 + 105.0}]
+jumper $x_pb_jumper [dict get $cn pb] [dict get $cp pb]
+jumper $x_a_jumper [dict get $cn a] [dict get $cp a]
+rect metal4 [expr {$x_out_jumper - 0.4}] [expr {[dict get $cn out] - 0.15}] [expr {$x_out_jumper + 0.4}] [expr {[dict get $cp out] + 0.15}]
+foreach dx {-0.25 0.25} {
+    via via3 [expr {$x_out_jumper + $dx}] [dict get $cn out]
+    via via3 [expr {$x_out_jumper + $dx}] [dict get $cp out]
+}
 
 # Wire the Miller capacitor's top plate (n1) through TopMetal1
 # The via stack sits beside the array, because TopVia1 must keep 1.12 um from
@@ -361,33 +411,47 @@ via via4 $x_bias_tab [expr {$y_cbias - 6.6}]
 rect metal4 [expr {$x_bias_tab - 0.15}] 0.5 [expr {$x_bias_tab + 0.15}] [expr {$y_cbias - 6.6}]
 stack $x_bias_tab 0.5 2 3
 
-# Run the channel tracks
+# Collect the nd drains of the load and the pair
+set nd_taps {}
+foreach k $load_units {
+    if {[lindex $load_order $k] eq "diode"} {
+        lappend nd_taps [expr {$x_load($k) - 4.69}]
+    }
+}
+foreach k $pair_units {
+    if {[lindex $pair_order $k] eq "neg"} {
+        lappend nd_taps [expr {$x_unit($k) - 1.44}]
+    }
+}
+set nd_taps [lsort -real $nd_taps]
+
+# Run the channel tracks, out at 0.5 um for the output current
 foreach {net x1 x2} [list \
     g $x_r1 $x_ref \
     a [gate $x_follow 2 4 0] $x_cbias \
     pb [sd $x_follow 2 4 0] [sd $x_kick 1 1 0] \
-    out [sd $x_drive 2 4 0] $x_zero \
-    n1 [expr {$x_unit(0) - 1.44}] $x_top_via \
-    nd [expr {$x_load(0) - 4.69}] [expr {$x_load(3) - 4.69}] \
+    n1 [expr {$x_unit($pair_first) - 1.44}] $x_top_via \
+    nd [lindex $nd_taps 0] [lindex $nd_taps end] \
     kick [sd $x_pull 80 1 0] [sd $x_sense 1 1 0]] {
     track [dict get $cn $net] $x1 $x2
 }
+track [dict get $cn out] [sd $x_drive 2 4 0] $x_zero 0.5
 foreach {net x1 x2} [list \
-    inp [expr {$x_unit(0) - 1.0}] $x_unit(7) \
-    inn [expr {$x_unit(1) - 1.0}] $x_unit(6) \
-    tail [expr {$x_unit(0) + 1.44}] [expr {$x_unit(7) + 1.44}] \
-    a [sd $x_src 2 1 0] [expr {$x0 + 75.0}] \
-    pb [sd $x_diode 2 2 0] [expr {$x0 + 62.0}] \
-    out [sd $x_wide 2 53 0] [sd $x_wide 2 53 52]] {
+    inp [expr {$x_unit($pair_first) - 1.0}] $x_unit($pair_last) \
+    inn [expr {$x_unit([expr {$pair_first + 1}]) - 1.0}] $x_unit([expr {$pair_last - 1}]) \
+    tail [expr {$x_unit($pair_first) + 1.44}] [expr {$x_unit($pair_last) + 1.44}] \
+    a [sd $x_src 2 1 0] $x_a_jumper \
+    pb [sd $x_diode 2 2 0] $x_pb_jumper] {
     track [dict get $cp $net] $x1 $x2
 }
+track [dict get $cp out] [sd $x_wide 2 53 0] [sd $x_wide 2 53 52] 0.5
 
 # Label the ports
 set ports [list \
     vdd metal1 [expr {$x0 + 1.0}] 34.3 \
     vss metal1 [expr {$x0 + 1.0}] 0.15 \
-    inp metal3 [expr {$x_unit(0) - 0.9}] [dict get $cp inp] \
-    inn metal3 [expr {$x_unit(1) - 0.9}] [dict get $cp inn] \
+    inp metal3 [expr {$x_unit($pair_first) - 0.9}] [dict get $cp inp] \
+    inn metal3 [expr {$x_unit([expr {$pair_first + 1}]) - 0.9}] [dict get $cp inn] \
     out metal3 [expr {[sd $x_drive 2 4 0] + 0.6}] [dict get $cn out]]
 set index 1
 foreach {name layer x y} $ports {
