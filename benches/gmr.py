@@ -26,8 +26,12 @@ SATURATED = [
 ]
 
 # Lock window, half to twice nominal IB (21 uA at tt, 27 C, 1.2 V on the schematic)
+# sa - sb is judged about the amplifier's systematic offset, 0.55 to 0.65 mV
+# over temperature at tt. The half width is five times its random sigma
+# (0.4 mV), so a locked sample at the tail of the offset spread still counts.
 IB_NOMINAL = 21e-6
-LOCK_MAX_V = 2e-3
+LOCK_OFFSET_V = 0.6e-3
+LOCK_HALF_WIDTH_V = 2e-3
 SETTLED_MAX_V = 1e-3
 
 CIRCUIT = """\
@@ -126,7 +130,8 @@ def measure(header_path, netlist_path, folder, headroom=False):
 
 def locked(result):
     settled = abs(result["ga_shift"]) <= SETTLED_MAX_V
-    return settled and abs(result["sense_a"] - result["sense_b"]) <= LOCK_MAX_V and 0.5 * IB_NOMINAL <= result["ib"] <= 2 * IB_NOMINAL
+    offset = result["sense_a"] - result["sense_b"] - LOCK_OFFSET_V
+    return settled and abs(offset) <= LOCK_HALF_WIDTH_V and 0.5 * IB_NOMINAL <= result["ib"] <= 2 * IB_NOMINAL
 
 
 def main(arguments):

@@ -30,7 +30,7 @@ let at_probe = abs(frequency[30]/1e6 - 1)
 if at_probe > 1e-9
   echo noise: the sweep has no point at 1 MHz
 else
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
+if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error - 0.6e-3) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
   let in_pa = onoise_spectrum[30]*1e12
   print in_pa
 else

@@ -30,7 +30,7 @@ ac lin 1 1meg 1meg
 let transfer = abs(i(vdrain1)/v(vbias1))
 
 * report only a locked servo
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
+if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error - 0.6e-3) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
   let vbias_nv = noise1.onoise_spectrum*1e9
   let transfer_ms = transfer*1e3
   let bias_pa = noise1.onoise_spectrum*transfer*1e12

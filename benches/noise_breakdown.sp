@@ -26,7 +26,7 @@ noise v(sense) vsupply lin 1 1meg 1meg 1
 
 * report only a locked servo
 setplot noise1
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
+if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error - 0.6e-3) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
   write breakdown.raw
   let in_pa = onoise_spectrum*1e12
   print in_pa

@@ -20,7 +20,7 @@ let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 ac lin 1 10k 10k
 
 * relative supply ripple over relative slice ripple, each slice
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
+if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error - 0.6e-3) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
   foreach k 1 2 3 4 5 6 7 8
     let ripple = abs(v(vdd))/op1.v(vdd)
     let slice = abs(i(vdrain$k))/abs(op1.i(vdrain$k))

@@ -20,7 +20,7 @@ meas tran ib_a find ib at=20u
 let lock_mv = lock_v*1e3
 let ib_ua = ib_a*1e6
 let recovered = 0
-if abs(lock_v) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
   let recovered = 1
 end
 print ga_start lock_mv ib_ua recovered

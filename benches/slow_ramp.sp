@@ -22,7 +22,7 @@ let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
 let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 meas tran lock_v find offset at=1.1m
 meas tran ib_a find ib at=1.1m
-if abs(lock_v) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
   let locked = 1
 else
   let locked = 0

@@ -31,7 +31,7 @@ meas tran lock_v find offset at=16u
 meas tran ib_a find ib at=16u
 
 * report only a locked servo
-if abs(lock_v) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
   let decay = residual/peak
   let step_mv = (after - before)*1e3
   print decay step_mv

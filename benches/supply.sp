@@ -25,7 +25,7 @@ meas tran lock_v avg offset from=10u to=12u
 meas tran ib_a avg ib from=10u to=12u
 
 * report only a locked servo
-if abs(lock_v) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
   let iq_ma = iq*1e3
   print iq_ma
 else
