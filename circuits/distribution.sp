@@ -72,4 +72,15 @@ XI1P en det vdd vdd sg13_lv_pmos w=1u l=1u $ stronger than XI1N, puts the trip a
 XI1N en det vss vss sg13_lv_nmos w=0.3u l=4u $ long, bounds the current while det passes the trip point slowly
 XI2P enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, drives only the pMOS switch gates
 XI2N enb en vss vss sg13_lv_nmos w=0.3u l=0.13u $ small
+
+* timer reset
+* Both devices empty det, so every ramp starts with the filters shorted.
+* XNR alone cannot, because its gate is the supply. XPZ works while the
+* supply is off and leaves det near |Vtp|. XNC then clears the rest early in
+* the ramp, until the first output delivers current. A copy of XPC cannot
+* tell that, because vbp rests near ground early in a ramp with no current.
+XPZ vss vdd det det sg13_lv_pmos w=2u l=0.5u $ own well on det, off while det is below the supply
+XNQ clear out1 vss vss sg13_lv_nmos w=0.5u l=0.6u $ copies the local diode, about 5 uA at tt
+XPQ clear vss vdd vdd sg13_lv_pmos w=0.15u l=20u $ about 0.3 uA, so clear falls below a tenth of the delivered current
+XNC det clear vss vss sg13_lv_nmos w=2u l=1u $ empties 4 pF in well under a microsecond once the supply passes 0.6 V
 .ends distribution

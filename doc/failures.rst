@@ -82,3 +82,8 @@ Cascode bias sink out of saturation at ss, low rsil, 125 C
 ----------------------------------------------------------
 
 Once the cascode bias devices were added to the headroom probe, the vcasa sink XNK1 was 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V, so the trio loads' cascode bias ran below the current that XNJ sets. vcasa sits only 0.27 V above ground there, and the 4/16 µm sink needed 0.35 V. XNJ, XNK1 and XNK2 are now 8/8 µm in two fingers, with the same gate area, and XPJ is 2% narrower because the shorter sinks copy XNJ up to 7% high at 1.32 V. XNK1 keeps 31.8 mV at that corner.
+
+Timer charge kept through a power cycle
+---------------------------------------
+
+With the supply dropped to 0 for 5 µs and ramped back over 10 µs, the slices settled 18.5 µs after the ramp at tt, -40 C. The timer node det still held 0.49 V when the ramp started, because its discharge device XNR has its gate on the supply and det drains only through a junction into vdd. The timer then kept the filter bypass open from the start. A reset from the timer's own world, a small copy of XPC against a weak sink, did not help, because early in a ramp the servo rests with vbp and db near ground and no current flowing, and the copy reads that gate voltage as current. The reset now senses the first output's real current through a small copy of its local diode (XNQ), and XNC empties det until that current appears.
