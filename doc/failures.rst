@@ -86,4 +86,9 @@ Once the cascode bias devices were added to the headroom probe, the vcasa sink X
 Timer charge kept through a power cycle
 ---------------------------------------
 
-With the supply dropped to 0 for 5 µs and ramped back over 10 µs, the slices settled 18.5 µs after the ramp at tt, -40 C. The timer node det still held 0.49 V when the ramp started, because its discharge device XNR has its gate on the supply and det drains only through a junction into vdd. The timer then kept the filter bypass open from the start. A reset from the timer's own world, a small copy of XPC against a weak sink, did not help, because early in a ramp the servo rests with vbp and db near ground and no current flowing, and the copy reads that gate voltage as current. The reset now senses the first output's real current through a small copy of its local diode (XNQ), and XNC empties det until that current appears.
+With the supply dropped to 0 for 5 µs and ramped back over 10 µs, the slices settled 18.5 µs after the ramp at tt, -40 C. The timer node det still held 0.49 V when the ramp started, because its discharge device XNR has its gate on the supply and det drains only through a junction into vdd. The timer then kept the filter bypass open from the start. Two resets failed before the one in the circuit now:
+
+- A small copy of XPC against a weak sink did not clear det, because early in a ramp the servo rests with vbp and db near ground and no current flowing, and the copy reads that gate voltage as current.
+- A copy of the first local diode (XNQ) clearing det until real current flows fixed every case at -40 C, but not a 1 µs interruption at 125 C (18.2 µs at ss_1p08V_m40C_rlow). There the outputs already deliver a few µA at 0.4 V of supply, before XNC has any gate drive.
+
+A pMOS in its own well on det (XPZ), with its gate on the supply, now drains det to about |Vtp| while the supply is off, and XNQ with XNC clears the rest at -40 C. Every power-cycle case now settles within 0.17 µs of the ramp's end.
