@@ -18,7 +18,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - blocks every row
      - The amplifier drives ga and Is is sunk from gb by an nMOS mirror. The start-up pulls sb down above about three times nominal IB.
      - ``make dr1``: open-loop sweep of ga from 0 to the supply, and a start from ga at the supply, at tt, ss, ff and ss_1p08V_m40C_rlow, each at 1.08 and 1.32 V. The startup row.
-     - Exactly one zero crossing of sa - sb in all eight sweeps (ga from 0.570 to 0.686 V). The servo recovered into lock from ga at the supply in all eight cases. Start-up met, at most 0.44 µs.
+     - Exactly one zero crossing of sa - sb in all eight sweeps (ga from 0.570 to 0.686 V). The servo recovered into lock from ga at the supply in all eight cases. Start-up met, at most 0.44 µs. Rerun on 2026-12-21 on the repaired drawn core with the timer reset: again one crossing in all eight sweeps (ga from 0.570 to 0.686 V), and recovery into lock from ga at the supply in all eight cases.
    * - DR-2
      - tt: Is fed into ga gave the amplifier a negative load conductance.
      - blocks loop_pm
@@ -154,7 +154,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - every row
      - None needed.
      - ``make robust`` at the four corners and both temperature ends.
-     - Every case relocked, and the slice current came back to within 0.0001% of its settled value. Rerun with the output filter and its timed bypass: every case relocked, within 0.06% of its settled value at the end of each run. A -100 mV step from 1.08 V (to 0.98 V, below the range) moved it by up to 11.8% at ss_1p08V_m40C_rlow, 125 C while it lasted (12.3% with the filter).
+     - Every case relocked, and the slice current came back to within 0.0001% of its settled value. Rerun with the output filter and its timed bypass: every case relocked, within 0.06% of its settled value at the end of each run. A -100 mV step from 1.08 V (to 0.98 V, below the range) moved it by up to 11.8% at ss_1p08V_m40C_rlow, 125 C while it lasted (12.3% with the filter). Rerun on 2026-12-21 with the timer reset (DR-19) and the layout repairs (DR-20 to DR-24): every case relocked, within 0.054% of its settled value at the end of each run, the 1 ms ramp within 0.091% 5 µs after it ended, and the -100 mV step from 1.08 V again moved the current by up to 12.3% at ss_1p08V_m40C_rlow, 125 C while it lasted.
 
 Crossed corners, from ``make crossed`` on the drawn core (each figure is the worst at that corner over 1.08 and 1.32 V, and over both temperature ends where the row asks):
 
@@ -245,3 +245,147 @@ A third review read the plan for the error and noise model, the peer bench and t
      - None. Wherever the phase crosses -180° or -540° the gain is 14.6 dB or more below unity, so the peak does not encircle -1.
      - The step bench, whose time step is capped at 5 ns, at the four corners and both supply and temperature ends (``signoff sim signoff/cgm_bias.toml step``).
      - Residual ringing 3 µs after the step is 9.3e-6 of the first peak or less at all 16 points.
+
+The power cycle and the drawn core's hidden faults
+--------------------------------------------------
+
+A fourth review ran a power cycle on the extracted core and read the drawn cells in their GDS. Its findings are DR-19 to DR-24 and DR-28. LVS compares merged sizes and the extraction carries capacitance only, so the layout rows are stated from the placement order in the layout scripts and from hand estimates with the kit's typical sheet and via resistances (Metal1 0.110 Ω/sq, Metal2 to Metal5 0.088 Ω/sq, 9 Ω a via cut, from the kit's typical interconnect file) and its current limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut, from its technology LEF). The simulated results come from the runs named in each row, made on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 20 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - DR-19
+     - The settled block, the supply at 0 for 1 to 300 µs, then a 10 µs ramp back: the timer node det keeps up to 0.72 V when the ramp starts, the filter bypass stays open, and the slices settle up to 19 µs after the ramp.
+     - fails start-up after an interruption
+     - XPZ, a pMOS in its own well on det with its gate on the supply, drains det to about |Vtp| while the supply is off. XNC clears the rest early in the ramp until a copy of the first local diode (XNQ) sees the outputs deliver current. Two earlier resets failed (doc/failures.rst).
+     - Project row power_cycle (benches/power_cycle.sp): off for 1, 5, 30 and 300 µs at the four corners and -40 and 125 C, each at its corner's supply, at most 5 µs after the ramp. startup and noise_bias at every corner. ``signoff sim signoff/cgm_bias.toml power_cycle`` on the extracted core.
+     - Before: 11 of 32 cases missed (11.6 to 19.2 µs), all after 1 to 30 µs off, and 4 more were still settling 30 µs after the ramp. After: all 32 settle within 0.17 µs. Start-up 0.16 µs or less and noise_bias 14.5 to 18.9 pA/√Hz, unchanged.
+   * - DR-20
+     - The sense strings' centroids sit one pitch apart (57.0 and 64.5 µm), and sense B's links pass 14 single Via1 cuts that sense A's lack: about +0.75% of gm·R.
+     - hidden gm·R error
+     - The rsil array is D A A B B B D B A B A A D A A B B, then the step string and a dummy. The slot numbers of each string add up to 59, so both centroids sit at 67.71 µm. Each string has three head-to-head Metal1 links, three Metal2 links of 39.1, 9.1 and 9.1 µm with four-cut Via1 arrays, and a return of the same form to one shared join.
+     - The placement order and the hand estimate. gm·R at tt on the extracted core.
+     - Both strings have 23.1 µm of Metal1, 64.8 µm of Metal2 and 28 Via1 cuts, about 25 Ω each, so the ratio error is zero against +0.67% before. gm·R at tt is 4.008 before and after, because the extraction has no resistance.
+   * - DR-21
+     - The amplifier's input pair and load rows end in active units, with Xin_pos1 1.12 µm from the n-well edge.
+     - offset from well proximity
+     - A shorted dummy unit at each end of both rows. The pair row is D A B B A A B B A D, the load row D diode out out diode D. The n-well's bottom edge moved down 1.5 µm.
+     - LVS of error_amp and amp_offset. The placement order.
+     - Pair centroids both at 42.83 µm and load centroids both at 53.22 µm. The least distance from a pair unit to the well edge is 3.20 µm (1.12 µm before, and 1.70 µm at the bottom edge for every unit), and 13.1 µm to Xkick_pull (1.84 µm before). amp_offset σ 0.401 mV against 0.405 mV before, because the kit's models carry no well-proximity effect.
+   * - DR-22
+     - IA (283 µA at tt, 432 µA at IB = 32 µA) passes single Via2 cuts on 0.3 µm Metal2 and Metal3 lines.
+     - electromigration at 125 C
+     - IA and Ic run on lines of 1 µm or more with four-cut via arrays at every layer change. The amplifier's output jumper has two Via3 cuts and 0.8 µm of Metal4.
+     - The table of paths below.
+     - The largest use is 27% of a cut's limit on da at IB = 32 µA. No path in the amplifier reaches 100 µA (its output carries 43 µA at ff, 125 C, 1.32 V).
+   * - DR-23
+     - One 1 µm Metal1 vdd rail puts XSA's source 0.27 to 0.41 mV below XPA's mean, and the string returns differ by 0.20 to 0.31 mV.
+     - hidden gm·R error
+     - Two vdd rails meet at one star point under XSA's drain. The XPA and XSA rail is 4 µm of Metal1 with Metal2 and Metal3 over it, the other rails 2.5 µm of Metal1 with Metal2. Both string returns meet at one point before the vss rail.
+     - The hand estimate of the drops.
+     - XSA's source sits 30 µV above XPA's mean at tt (46 µV at IB = 32 µA), -0.03 to -0.04% of gm·R, against +0.24 to +0.37% before. The two returns are equal (3.6 Ω each), and the path after the join shifts sa and sb together.
+   * - DR-24
+     - XSB and XND take the end fingers of their strips, and XSA is an island of two fingers.
+     - stress offsets in the ratios
+     - Shorted dummy fingers at both ends of the XPB, XSB, XPI strip and the XND, XNS strip. XPA and XSA share one diffusion: dummy, 26 XPA fingers, dummy, XSA, dummy, 28 XPA fingers, dummy.
+     - The placement order.
+     - No copy device sits on an end finger. XND and XNS share the centroid 77.92 µm. XSB and XPI sit 4.38 µm either side of XPB's centroid, because four shared drains between end dummies cannot centre both, about 0.01% of gm·R under a 1%/mm gradient. XSA sits 2.56 µm from XPA's centroid.
+   * - DR-28
+     - A Monte Carlo sample locked with sa - sb at 2.05 mV fell outside the 2 mV lock window, so gmr_mismatch read unmeasured at 90 samples.
+     - gmr_mismatch unmeasured
+     - Lock is judged by a settled ga, IB between half and twice nominal, and sa - sb within 2 mV of the amplifier's systematic offset of 0.6 mV (0.55 to 0.65 mV over temperature at tt), in every bench.
+     - tests/test_lock.py. The gm·R bench at 90 samples at tt (``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90``), outside CI.
+     - RESULT_DR28
+
+Matched groups in the drawn replica and amplifier, with centroids from the placement order (x in the cell's own µm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Order
+     - Centroids
+     - Dummies
+   * - Trio MA, MC, MB
+     - D A C B A C A B C C B A C A B C A D
+     - all at 173.1
+     - both ends
+   * - Sense A, sense B
+     - D A A B B B D B A B A A D A A B B
+     - 67.71, 67.71
+     - ends and two inside
+   * - XPA, XSA
+     - D, 26 A, D, 2 S, D, 28 A, D
+     - 74.08, 71.52
+     - both ends and both sides of XSA
+   * - XPB, XSB, XPI
+     - D B S I B D (by drain)
+     - 156.52, 152.14, 160.90
+     - both ends
+   * - XND, XNS
+     - D N S S N N S S N D (by drain)
+     - 77.92, 77.92
+     - both ends
+   * - Amplifier input pair
+     - D A B B A A B B A D
+     - 42.83, 42.83
+     - both ends
+   * - Amplifier load
+     - D diode out out diode D
+     - 53.22, 53.22
+     - both ends
+
+Paths of 100 µA or more in the replica, with the narrowest line and the fewest cuts where the path changes layer (use of the kit's limit, line and cut, at IB = 32 µA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - At tt
+     - At IB = 32 µA
+     - Narrowest line
+     - Fewest cuts
+     - Use of limit
+   * - xa, XPA to XPAC
+     - 283 µA
+     - 432 µA
+     - Metal2, 1.0 µm
+     - no layer change, 2 Via1 a contact
+     - 11%, 2%
+   * - da, XPAC to MA
+     - 283 µA
+     - 432 µA
+     - Metal2 and Metal3, 1.0 µm
+     - 4 Via2
+     - 22%, 27%
+   * - xc, XPC to XPCC
+     - 123 µA
+     - 188 µA
+     - Metal2, 1.0 µm
+     - no layer change, 2 Via1 a contact
+     - 9%, 2%
+   * - vbp, XPCC to MC
+     - 123 µA
+     - 188 µA
+     - Metal2 to Metal4, 1.0 µm
+     - 4 Via2 and 4 Via3
+     - 9%, 12%
+   * - vdd at the star
+     - 0.46 mA
+     - 0.70 mA
+     - Metal1 3.0 µm with Metal2
+     - four-cut Via1 groups
+     - 23% if it ran in Metal1 alone
+   * - vss, lower rail
+     - 0.46 mA
+     - 0.70 mA
+     - Metal1 2.5 µm with Metal2
+     - four-cut Via1 groups every 3 µm
+     - 16%

@@ -10,7 +10,7 @@ and the centre device MC (six units) carries the slice's current density. Low-vo
 
 Each mirror family has its own cascode bias line. A diode at about 2.7 times the mains' density sets the cascode gates, so the mains' V_SD tracks their V_DSsat over process and temperature: vcasa serves the trio loads, the step-current copy and the two sense copies, and vcasp serves XPC and the eight outputs. The sense copies are cascoded too, so the sensed ratio does not depend on their drain voltage.
 
-The outputs take their gate and cascode lines through RC filters (200 kΩ of rppd and cmim to vdd, about 4 µs on the gate line), which keep the servo's small-current mirrors, sense network and amplifier out of the slice current at 1 MHz. Transmission gates short both filters at power-up. A timer, which charges only while the supply is up and XPC draws current, opens them 13 to 18 µs after a 10 µs ramp starts, once the servo has settled at every corner.
+The outputs take their gate and cascode lines through RC filters (200 kΩ of rppd and cmim to vdd, about 4 µs on the gate line), which keep the servo's small-current mirrors, sense network and amplifier out of the slice current at 1 MHz. Transmission gates short both filters at power-up. A timer, which charges only while the supply is up and XPC draws current, opens them 13 to 18 µs after a 10 µs ramp starts, once the servo has settled at every corner. The timer is emptied whenever the supply goes away, by a pMOS that drains it while the supply is off and by a copy of the first local diode that clears it until the outputs deliver current again, so a ramp after a short interruption also starts with the filters shorted.
 
 The start-up circuit acts on the sense node sb rather than on ga. It lifts sb while IB is near zero and pulls it down far above nominal IB, so the amplifier itself moves ga and the two never drive ga against each other. Its pull-down is a thick-oxide nMOS, which stays off with its gate a little above ground at ff, 125 C.
 
@@ -55,8 +55,8 @@ The replica, the error amplifier and the start-up are drawn with batch Magic scr
 
 | Cell | Size (µm) | Contents |
 |---|---|---|
-| replica | 180.6 × 116.9 | trio in common centroid (16 units and two dummies in one row), 22 rsil units and two dummies in one interleaved array (sense A and B alternating, the step string beside them), XND and XNS interdigitated, loads and copies in two pMOS groups |
-| error_amp | 258.1 × 37.4 | input pair ABBAABBA, mirror load ABBA, Miller capacitor as six 17.5 µm cmim units, snaked 545 µm rppd |
+| replica | 195.4 × 128.2 | trio in common centroid (16 units and two dummies in one row), sense A and B in 14 rsil units with equal centroids and equal links, the step string and four dummies in one array, XND and XNS interdigitated, loads and copies in two pMOS groups with dummy fingers at every strip end and beside XSA, current paths on 1 µm lines with four-cut via arrays, vdd fed from one star point |
+| error_amp | 258.1 × 37.4 | input pair ABBAABBA and mirror load ABBA, each with a dummy at both ends, Miller capacitor as six 17.5 µm cmim units, snaked 545 µm rppd |
 | startup | 22.4 × 10.5 | two detectors and the thick-oxide pull-down |
 
 ![Drawn servo core: replica, error amplifier and start-up](doc/servo_core_layout.png)
@@ -99,7 +99,7 @@ The project adds rows of its own:
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.94% to +1.37% | extracted core |
 | The same, predicted by the model (model_temperature, stretch) | ±4% | -1.94% to +1.40% | model from block runs of the extracted core |
 
-The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock, with sa - sb within 2 mV and IB between half and twice its nominal 21 µA, and reports no figure otherwise. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
+The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of the amplifier's systematic offset of 0.6 mV, which is five times the offset's random σ. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
 Every row that is not met stands in `signoff/pending` with its best figure and reason, together with the parts that are not built yet.
 
