@@ -26,9 +26,10 @@ SATURATED = [
 ]
 
 # Lock window, half to twice nominal IB (21 uA at tt, 27 C, 1.2 V on the schematic)
-# sa - sb is judged about the amplifier's systematic offset, 0.55 to 0.65 mV
-# over temperature at tt. The half width is five times its random sigma
-# (0.4 mV), so a locked sample at the tail of the offset spread still counts.
+# sa - sb is judged about the systematic offset of the extracted core, 0.55 to
+# 0.65 mV over temperature at tt (0.1 mV on the schematic). The half width is
+# five times the amplifier's random sigma (0.4 mV), so a locked sample at the
+# tail of the offset spread still counts.
 IB_NOMINAL = 21e-6
 LOCK_OFFSET_V = 0.6e-3
 LOCK_HALF_WIDTH_V = 2e-3

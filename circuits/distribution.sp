@@ -80,7 +80,7 @@ XI2N enb en vss vss sg13_lv_nmos w=0.3u l=0.13u $ small
 * the ramp, until the first output delivers current. A copy of XPC cannot
 * tell that, because vbp rests near ground early in a ramp with no current.
 XPZ vss vdd det det sg13_lv_pmos w=2u l=0.5u $ own well on det, off while det is below the supply
-XNQ clear out1 vss vss sg13_lv_nmos w=0.5u l=0.6u $ copies the local diode, about 5 uA at tt
-XPQ clear vss vdd vdd sg13_lv_pmos w=0.15u l=20u $ about 0.3 uA, so clear falls below a tenth of the delivered current
-XNC det clear vss vss sg13_lv_nmos w=2u l=1u $ empties 4 pF in well under a microsecond once the supply passes 0.6 V
+XNQ clear out1 vss vss sg13_lv_nmos w=0.5u l=0.6u $ a sixteenth of the local diode, at its L
+XPQ clear vss vdd vdd sg13_lv_pmos w=0.15u l=20u $ 0.14 to 0.53 uA, so clear falls once the output delivers a few uA
+XNC det clear vss vss sg13_lv_nmos w=1u l=2u $ long, so its leak at 125 C stays small against the timer current
 .ends distribution

@@ -59,10 +59,10 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from one of three runs, all made on 2026-12-20:
+Every figure below comes from one of three runs, all made on 2026-12-21:
 
 - Extracted: ``make signoff`` (``signoff run signoff/cgm_bias.toml``). The replica, error amplifier and start-up are simulated from their extracted layout, and the distribution, local diodes and wires from the schematic.
-- Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
+- Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr power_cycle --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
 - Model: the model and prediction benches of the same ``make signoff``, from block runs on the extracted core.
 
 Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS with low rsil). Rows with ends run at 1.08 and 1.32 V and at -40 and 125 C at each corner.
@@ -94,28 +94,33 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
    * - Servo gm·R mismatch, σ/mean at tt
      - at most 2% (3σ 6%)
      - 1.59%, 500 draws
-     - 1.32%, 30 samples
-     - 1.25%, 30 samples
+     - 1.28%, 30 samples
+     - 1.47%, 30 samples
    * - Diode current mismatch, pooled variance at tt
      - at most 1.0 %²
      - 0.052 %², 500 draws
      - 0.050 %², 30 samples
-     - 0.055 %², 30 samples
+     - 0.047 %², 30 samples
    * - Loop phase margin, eight slices loaded
      - at least 55°
      -
      - 66.3° at ff, 125 C, 1.32 V
-     - 65.6° at ff, 125 C, 1.32 V
+     - 65.5° at ff, 125 C, 1.32 V
    * - Start-up after a 10 µs ramp to 1.08 V
      - at most 5 µs
      -
-     - 0.09 µs at ss_1p08V_m40C_rlow, 125 C
-     - 0.18 µs at ss_1p08V_m40C, 125 C
+     - 0.09 µs at ss_1p08V_m40C, 125 C
+     - 0.16 µs at ss_1p08V_m40C, 125 C
+   * - Start-up after the supply is off for 1 to 300 µs (own row)
+     - at most 5 µs
+     -
+     - 0.09 µs at ss_1p08V_m40C, 125 C
+     - 0.16 µs at ss_1p08V_m40C, 125 C
    * - Supply current less delivered current, tt
      - at most 0.6 mA
      -
-     - 0.525 mA
-     - 0.527 mA
+     - 0.526 mA
+     - 0.528 mA
    * - Model against transistors, gm·R deviation
      - at most 1 pp
      - 0.039 pp at ff, 125 C, 1.08 V
@@ -137,7 +142,7 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - 32.1 dB at tt, 18.6 dB at ss_1p08V_m40C_rlow
      - 31.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
 
-The gm·R mismatch of the 30 transistor samples is known to about ±13%. The model's 500 draws give 1.59%, with the trio at 1.29%, the sense copies at 0.55%, the step path at 0.50%, the local diodes and slices at 0.45%, the amplifier's input pair at 0.17% and the distribution master at 0.12%. The group shares of ``make mismatch`` on the schematic (doc/mismatch.rst) are 1.28, 0.58, 0.55, 0.33 and 0.25% for the same groups.
+The gm·R mismatch of the 30 transistor samples is known to about ±13% (95% interval 1.17 to 1.98% on the extracted core). A 90-sample run of the same bench, outside CI, gave 1.51% (1.32 to 1.77%), with every sample locked. The model's 500 draws give 1.59%, with the trio at 1.29%, the sense copies at 0.55%, the step path at 0.50%, the local diodes and slices at 0.45%, the amplifier's input pair at 0.17% and the distribution master at 0.12%. The group shares of ``make mismatch`` on the schematic (doc/mismatch.rst) are 1.28, 0.58, 0.55, 0.33 and 0.25% for the same groups.
 
 Curves
 ------

@@ -300,9 +300,9 @@ A fourth review ran a power cycle on the extracted core and read the drawn cells
    * - DR-28
      - A Monte Carlo sample locked with sa - sb at 2.05 mV fell outside the 2 mV lock window, so gmr_mismatch read unmeasured at 90 samples.
      - gmr_mismatch unmeasured
-     - Lock is judged by a settled ga, IB between half and twice nominal, and sa - sb within 2 mV of the amplifier's systematic offset of 0.6 mV (0.55 to 0.65 mV over temperature at tt), in every bench.
+     - Lock is judged by a settled ga, IB between half and twice nominal, and sa - sb within 2 mV of 0.6 mV, the extracted core's systematic offset (0.55 to 0.65 mV over temperature at tt, -0.12 to +0.36 mV on the schematic over the corners), in every bench.
      - tests/test_lock.py. The gm·R bench at 90 samples at tt (``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90``), outside CI.
-     - RESULT_DR28
+     - Every one of the 90 samples locked and was measured, with sa - sb from -0.82 to +1.75 mV (σ 0.52 mV). gm·R mismatch σ/mean is 1.51% with a 95% interval of 1.32 to 1.77% (from the χ² distribution of the sample variance). The gmr_mismatch row's 30 samples in ``make signoff`` are the first 30 of these seeds and give 1.47% (95% interval 1.17 to 1.98%). Before the change the same row gave 1.25%. The change added devices to the netlists (the dummies and the timer reset), and ngspice hands each seed's draws out in netlist order, so the two 30-sample figures are independent draws, which the ±13% scatter of a 30-sample σ covers.
 
 Matched groups in the drawn replica and amplifier, with centroids from the placement order (x in the cell's own µm):
 

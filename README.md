@@ -65,17 +65,17 @@ The picture is made by `make picture` (layout/picture.py) from the GDS that `mak
 
 ## Results
 
-The figures below come from `make signoff`, run on 2026-12-20. Rows marked "extracted core" simulate the extracted replica, error amplifier and start-up, with the distribution, the local diodes and their wire loads from the schematic, as the sign-off configuration `signoff/cgm_bias.toml` sets. Every corner row also runs at a fourth corner, ss_1p08V_m40C_rlow (slow MOS with low rsil), which the project adds to the three locked ones.
+The figures below come from `make signoff`, run on 2026-12-21. Rows marked "extracted core" simulate the extracted replica, error amplifier and start-up, with the distribution, the local diodes and their wire loads from the schematic, as the sign-off configuration `signoff/cgm_bias.toml` sets. Every corner row also runs at a fourth corner, ss_1p08V_m40C_rlow (slow MOS with low rsil), which the project adds to the three locked ones.
 
 | Row | Limit | At tt, 27 C, 1.2 V | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
 | gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.008 | 3.946 (ss_1p08V_m40C), 4.040 (ff_1p32V_125C) | extracted core | met |
 | gm·R deviation from tt | ±4% | -0.84% to +0.70% at the supply and temperature ends | -1.94% (ss_1p08V_m40C_rlow, -40 C, 1.32 V), +1.37% (ff, 125 C, 1.08 V) | extracted core | met |
-| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.25%, 30 samples | | extracted core | met |
-| Diode current mismatch, pooled variance | at most 1.0 %² | 0.055 %², 30 samples | | extracted core | met |
-| Loop phase margin, eight slices loaded | at least 55° | 67.0° to 72.3° at the ends | 65.6° (ff, 125 C, 1.32 V) | extracted core | met |
-| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0.02 µs | 0.18 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
-| Supply current less delivered current | at most 0.6 mA | 0.527 mA | | extracted core | met |
+| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.47%, 30 samples | | extracted core | met |
+| Diode current mismatch, pooled variance | at most 1.0 %² | 0.047 %², 30 samples | | extracted core | met |
+| Loop phase margin, eight slices loaded | at least 55° | 66.9° to 72.1° at the ends | 65.5° (ff, 125 C, 1.32 V) | extracted core | met |
+| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0.01 µs | 0.16 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
+| Supply current less delivered current | at most 0.6 mA | 0.528 mA | | extracted core | met |
 | Model against transistors, gm·R deviation | at most 1 pp | 0.006 pp or less at the ends | 0.039 pp (ff, 125 C, 1.08 V) | model from block runs of the extracted core | met |
 | Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 33.7 pA/√Hz | 40.7 pA/√Hz (ss_1p08V_m40C_rlow) | extracted core | missed |
 | Supply rejection at 10 kHz (stretch) | at least 34 dB | 31.8 dB | 18.5 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
@@ -86,7 +86,8 @@ The project adds rows of its own:
 |---|---|---|---|
 | Sense level at ss_1p08V_m40C | at most 0.3 V | 0.158 V | extracted core |
 | Highest sense level, every corner and end | at most 0.35 V | 0.297 V (ss_1p08V_m40C_rlow, 125 C, 1.08 V) | extracted core |
-| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 6.2e-6 | extracted core |
+| Start-up after the supply is off for 1, 5, 30 or 300 µs and ramps back over 10 µs (power_cycle), every corner at -40 and 125 C | at most 5 µs | 0.16 µs or less | extracted core |
+| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 5.7e-6 | extracted core |
 | Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.3 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
 | Error amplifier gain | at least 60 dB | 64.5 to 66.5 dB | extracted amplifier |
 | Error amplifier offset, σ | at most 0.7 mV | 0.40 mV, 30 samples | extracted amplifier |
@@ -99,7 +100,7 @@ The project adds rows of its own:
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.94% to +1.37% | extracted core |
 | The same, predicted by the model (model_temperature, stretch) | ±4% | -1.94% to +1.40% | model from block runs of the extracted core |
 
-The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of the amplifier's systematic offset of 0.6 mV, which is five times the offset's random σ. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
+The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the extracted core at tt. The window's half width is five times the amplifier's random offset σ. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
 Every row that is not met stands in `signoff/pending` with its best figure and reason, together with the parts that are not built yet.
 
@@ -112,8 +113,8 @@ The model (model/) solves the servo from block runs that the model bench makes a
 | Figure at tt | Model | Transistors | Source of the transistor figure |
 |---|---|---|---|
 | gm·R | 4.008 | 4.008 | extracted core |
-| Servo gm·R mismatch, σ/mean | 1.59% (500 draws) | 1.25% (30 samples) | extracted core |
-| Diode current mismatch, pooled variance | 0.052 %² | 0.055 %² | extracted core |
+| Servo gm·R mismatch, σ/mean | 1.59% (500 draws) | 1.47% (30 samples) | extracted core |
+| Diode current mismatch, pooled variance | 0.052 %² | 0.047 %² | extracted core |
 | Slice current noise at 1 MHz | 33.5 pA/√Hz | 33.7 pA/√Hz | extracted core |
 | Bias generator's share of that noise | 15.6 pA/√Hz | 15.7 pA/√Hz | extracted core |
 
@@ -125,9 +126,9 @@ A plain beta multiplier in the same kit and supply (benches/peer/), sized once f
 |---|---|---|
 | gm·R deviation, four corners at both supply and temperature ends | -1.94% to +1.37% | -13.08% to +3.45% |
 | gm·R deviation at six temperatures | -1.94% to +1.37% | -13.08% to +3.78% |
-| gm·R mismatch, σ/mean, 30 samples at tt | 1.25% | 2.39% |
+| gm·R mismatch, σ/mean, 30 samples at tt | 1.47% | 2.39% |
 
-All figures in both tables come from `make signoff` on 2026-12-20.
+All figures in both tables come from `make signoff` on 2026-12-21.
 
 ## Getting started
 
