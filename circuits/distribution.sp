@@ -21,9 +21,11 @@ XC8 out8 vcaspf x8 vdd sg13_lv_pmos w=128u l=0.35u ng=32 $ 8 of XPCC's 12 units
 
 * mirror gate filter
 * The capacitors go to vdd, so the filter acts on V_SG and the output gates
-* follow a supply step as XPC's gate does.
-XRF vbp vbpf vss rppd w=0.5u l=400u $ 200 kOhm, the output gates' leakage drops at most 1.5 mV across it at ff, 125 C
-XCF1 vbpf vdd cap_cmim w=30u l=30u $ 16 pF in twelve units, about 4 us with the output gates
+* follow a supply step as XPC's gate does. The output gates leak up to 6 nA
+* into vbpf at ff, 125 C, and that current crosses the resistor, so R is kept
+* low and C large for the same time constant.
+XRF vbp vbpf vss rppd w=0.5u l=150u $ 75 kOhm, the gate leakage drops under 0.4 mV across it at ff, 125 C
+XCF1 vbpf vdd cap_cmim w=30u l=30u $ 48 pF in 36 units, about 4 us with the output gates
 XCF2 vbpf vdd cap_cmim w=30u l=30u $ unit
 XCF3 vbpf vdd cap_cmim w=30u l=30u $ unit
 XCF4 vbpf vdd cap_cmim w=30u l=30u $ unit
@@ -35,6 +37,30 @@ XCF9 vbpf vdd cap_cmim w=30u l=30u $ unit
 XCF10 vbpf vdd cap_cmim w=30u l=30u $ unit
 XCF11 vbpf vdd cap_cmim w=30u l=30u $ unit
 XCF12 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF13 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF14 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF15 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF16 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF17 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF18 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF19 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF20 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF21 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF22 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF23 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF24 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF25 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF26 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF27 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF28 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF29 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF30 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF31 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF32 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF33 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF34 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF35 vbpf vdd cap_cmim w=30u l=30u $ unit
+XCF36 vbpf vdd cap_cmim w=30u l=30u $ unit
 
 * cascode gate filter
 * vcasp carries the core's noise into the outputs through the cascodes, about
@@ -52,9 +78,9 @@ XCC4 vcaspf vdd cap_cmim w=30u l=30u $ unit
 * vbp sits 0.42 to 0.57 V above ground at 1.08 V, where neither device has
 * much overdrive at ss, -40 C, so both halves of each switch are wide.
 XSN vbp en vbpf vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 2 um left vbpf 180 mV behind vbp at ss, -40 C
-XSP vbp enb vbpf vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ twice XSN for the lower hole mobility
+XSP vbp enb vbpf vbp sg13_lv_pmos w=40u l=0.13u ng=8 $ twice XSN, well on vbp so no junction leaks into vbpf
 XSCN vcasp en vcaspf vss sg13_lv_nmos w=4u l=0.13u $ a third of the capacitance of the mirror gate filter
-XSCP vcasp enb vcaspf vdd sg13_lv_pmos w=8u l=0.13u $ twice XSCN
+XSCP vcasp enb vcaspf vcasp sg13_lv_pmos w=8u l=0.13u $ twice XSCN, well on vcasp as XSP's
 
 * bypass timer
 * The timer opens the switches 12.7 to 18 us after a 10 us supply ramp starts,
@@ -65,9 +91,11 @@ XSCP vcasp enb vcaspf vdd sg13_lv_pmos w=8u l=0.13u $ twice XSCN
 XPT charge vss vdd vdd sg13_lv_pmos w=0.6u l=20u $ gate at vss, so the timer current rises with vdd and changes little with temperature
 XPG det vbp charge vdd sg13_lv_pmos w=2u l=0.5u $ conducts only once XPC draws current, so the timer starts with the servo
 XNR det vdd vss vss sg13_lv_nmos w=0.15u l=160u $ 60 to 160 nA, empties det after the supply or the servo current goes away
-XCD1 det vss cap_cmim w=30u l=30u $ 4 pF in three units, charged with 200 to 350 nA at 1.08 V
+XCD1 det vss cap_cmim w=30u l=30u $ 6.7 pF in five units, charged with 200 to 350 nA at 1.08 V
 XCD2 det vss cap_cmim w=30u l=30u $ unit
 XCD3 det vss cap_cmim w=30u l=30u $ unit
+XCD4 det vss cap_cmim w=30u l=30u $ unit
+XCD5 det vss cap_cmim w=30u l=30u $ unit
 XI1P en det vdd vdd sg13_lv_pmos w=1u l=1u $ stronger than XI1N, puts the trip at about half the supply
 XI1N en det vss vss sg13_lv_nmos w=0.3u l=4u $ long, bounds the current while det passes the trip point slowly
 XI2P enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, drives only the pMOS switch gates
@@ -83,4 +111,22 @@ XPZ vss vdd det det sg13_lv_pmos w=2u l=0.5u $ own well on det, off while det is
 XNQ clear out1 vss vss sg13_lv_nmos w=0.5u l=0.6u $ a sixteenth of the local diode, at its L
 XPQ clear vss vdd vdd sg13_lv_pmos w=0.15u l=20u $ 0.14 to 0.53 uA, so clear falls once the output delivers a few uA
 XNC det clear vss vss sg13_lv_nmos w=1u l=2u $ long, so its leak at 125 C stays small against the timer current
+
+* disturbance detector
+* A brown-out leaves the output gates charged on the filter capacitors while
+* the servo moves vbp, so the filters would stretch the recovery. The detector
+* compares copies of the output mirror on vbp and on vbpf and empties det
+* while their currents differ by more than 5% (about 6 mV on the gate line),
+* which shorts the filters until the servo has settled again.
+* Closing the bypass removes the difference it sees, so it cannot chatter.
+XWA sense_a vbp vdd vdd sg13_lv_pmos w=1.5u l=12u $ long, small copy of XP, 0.2 uA at tt
+XWB sense_b vbpf vdd vdd sg13_lv_pmos w=1.5u l=12u $ matches XWA, a few pA of gate leakage on vbpf
+XWNA sense_a sense_a vss vss sg13_lv_nmos w=1u l=24u $ strong inversion, so its mismatch counts little against the pMOS copies
+XWNB sense_b sense_b vss vss sg13_lv_nmos w=1u l=24u $ matches XWNA
+XWU rise vbpf vdd vdd sg13_lv_pmos w=1.43u l=12u $ 1/1.05 of XWB, rise goes high once the vbpf copy carries 5% more
+XWNU rise sense_a vss vss sg13_lv_nmos w=1u l=24u $ mirrors XWA's current
+XWD fall vbp vdd vdd sg13_lv_pmos w=1.43u l=12u $ 1/1.05 of XWA, fall goes high once the vbp copy carries 5% more
+XWND fall sense_b vss vss sg13_lv_nmos w=1u l=24u $ mirrors XWB's current
+XER det rise vss vss sg13_hv_nmos w=1u l=1u $ thick oxide, its threshold keeps it off at rise's resting 0.26 V at ff, 125 C
+XEF det fall vss vss sg13_hv_nmos w=1u l=1u $ same as XER
 .ends distribution
