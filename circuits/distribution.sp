@@ -119,14 +119,14 @@ XNC det clear vss vss sg13_lv_nmos w=1u l=2u $ long, so its leak at 125 C stays 
 * while their currents differ by more than 5% (about 6 mV on the gate line),
 * which shorts the filters until the servo has settled again.
 * Closing the bypass removes the difference it sees, so it cannot chatter.
-XWA sense_a vbp vdd vdd sg13_lv_pmos w=1.5u l=12u $ long, small copy of XP, 0.2 uA at tt
-XWB sense_b vbpf vdd vdd sg13_lv_pmos w=1.5u l=12u $ matches XWA, a few pA of gate leakage on vbpf
-XWNA sense_a sense_a vss vss sg13_lv_nmos w=1u l=24u $ strong inversion, so its mismatch counts little against the pMOS copies
-XWNB sense_b sense_b vss vss sg13_lv_nmos w=1u l=24u $ matches XWNA
-XWU rise vbpf vdd vdd sg13_lv_pmos w=1.43u l=12u $ 1/1.05 of XWB, rise goes high once the vbpf copy carries 5% more
-XWNU rise sense_a vss vss sg13_lv_nmos w=1u l=24u $ mirrors XWA's current
-XWD fall vbp vdd vdd sg13_lv_pmos w=1.43u l=12u $ 1/1.05 of XWA, fall goes high once the vbp copy carries 5% more
-XWND fall sense_b vss vss sg13_lv_nmos w=1u l=24u $ mirrors XWB's current
+XWA sense_a vbp vdd vdd sg13_lv_pmos w=1.5u l=24u $ long, small copy of XP, 0.1 uA at tt
+XWB sense_b vbpf vdd vdd sg13_lv_pmos w=1.5u l=24u $ matches XWA, a few pA of gate leakage on vbpf
+XWNA sense_a sense_a vss vss sg13_lv_nmos w=1u l=48u $ strong inversion, so its mismatch counts little against the pMOS copies
+XWNB sense_b sense_b vss vss sg13_lv_nmos w=1u l=48u $ matches XWNA
+XWU rise vbpf vdd vdd sg13_lv_pmos w=1.43u l=24u $ 1/1.05 of XWB, rise goes high once the vbpf copy carries 5% more
+XWNU rise sense_a vss vss sg13_lv_nmos w=1u l=48u $ mirrors XWA's current
+XWD fall vbp vdd vdd sg13_lv_pmos w=1.43u l=24u $ 1/1.05 of XWA, fall goes high once the vbp copy carries 5% more
+XWND fall sense_b vss vss sg13_lv_nmos w=1u l=48u $ mirrors XWB's current
 XER det rise vss vss sg13_hv_nmos w=1u l=1u $ thick oxide, its threshold keeps it off at rise's resting 0.26 V at ff, 125 C
 XEF det fall vss vss sg13_hv_nmos w=1u l=1u $ same as XER
 .ends distribution
