@@ -24,16 +24,23 @@ save i(vdrain1) i(vdrain2) i(vdrain3) i(vdrain4) i(vdrain5) i(vdrain6) i(vdrain7
 + v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy) v(xdut.xdist.det)
 tran 20n $&stop 0 50n
 let end_at = stop - 0.1e-6
+let after_at = ramp_end + 1e-6
 
-* last time each slice current leaves its 1% band after the ramp
+* last time each slice current leaves its 1% band after the ramp, and its
+* largest error from 1 us after the ramp
 let settle = 0
+let peak = 0
 foreach k 1 2 3 4 5 6 7 8
   let current = -i(vdrain$k)
   meas tran final find current at=$&end_at
   let error = abs(current/final - 1)
   meas tran last_out when error=0.01 cross=last
+  meas tran worst max error from=$&after_at to=$&end_at
   if last_out > settle
     let settle = last_out
+  end
+  if worst > peak
+    let peak = worst
   end
 end
 
@@ -57,7 +64,8 @@ if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6 & drift < 1e-3
   if cycle_us < 0
     let cycle_us = 0
   end
-  print cycle_us det_v return_pct
+  let error_pct = 100*peak
+  print cycle_us det_v return_pct error_pct
 else
   echo power_cycle: the servo did not settle into lock
 end

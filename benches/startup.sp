@@ -14,15 +14,21 @@ save i(vdrain1) i(vdrain2) i(vdrain3) i(vdrain4) i(vdrain5) i(vdrain6) i(vdrain7
 + v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy)
 tran 20n 40u 0 50n
 
-* last time each slice current leaves its 1% band
+* last time each slice current leaves its 1% band, and its largest error
+* from 1 us after the ramp, which shows the step when the filters open
 let settle = 0
+let peak = 0
 foreach k 1 2 3 4 5 6 7 8
   let current = -i(vdrain$k)
   meas tran final find current at=40u
   let error = abs(current/final - 1)
   meas tran last_out when error=0.01 cross=last
+  meas tran worst max error from=11u to=40u
   if last_out > settle
     let settle = last_out
+  end
+  if worst > peak
+    let peak = worst
   end
 end
 
@@ -46,7 +52,8 @@ if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6 & drift < 1e-3
   if settle_us < 0
     let settle_us = 0
   end
-  print settle_us
+  let error_pct = 100*peak
+  print settle_us error_pct
 else
   echo startup: the servo did not settle into lock
 end

@@ -92,3 +92,17 @@ With the supply dropped to 0 for 5 µs and ramped back over 10 µs, the slices s
 - A copy of the first local diode (XNQ) clearing det until real current flows fixed every case at -40 C, but not a 1 µs interruption at 125 C (18.2 µs at ss_1p08V_m40C_rlow). There the outputs already deliver a few µA at 0.4 V of supply, before XNC has any gate drive.
 
 A pMOS in its own well on det (XPZ), with its gate on the supply, now drains det to about |Vtp| while the supply is off, and XNQ with XNC clears the rest at -40 C. Every power-cycle case now settles within 0.17 µs of the ramp's end.
+
+Filters left in circuit by a brown-out
+--------------------------------------
+
+With the supply dropped in 0.5 µs to 0.7 V for 5 µs and ramped back over 10 µs, the slices settled 11.8 µs after the ramp at tt, 27 C. XPZ drains det only to the dip level plus |Vtp|, XPQ cannot lift clear below about 0.5 V of supply, and the output gates keep their charge on the filter capacitors, so the outputs conduct through the dip and XNQ holds clear low. det never fell below the inverter's trip point, and vbp reached the slices through the 4 µs filter. A window detector now compares copies of the output mirror on vbp and on vbpf and empties det while they differ by more than 5%. Three forms of it failed first:
+
+- Its outputs first drove a NOR gate whose output broke XNQ's path to clear. The chain of high-gain nodes made the DC operating point fail in the loop and noise testbenches (gmin and source stepping both failed, and ngspice fell back to a transient operating point with the servo off), at tt, -40 C.
+- Driving det directly from the detector's outputs with 0.15/4 µm lv nMOS held the filters shorted for good at ff, 125 C. The outputs rest at 0.24 V, where such a device carries 0.2 µA there, as much as the timer's charge current. Thick-oxide nMOS carry 2 nA at that gate voltage and now do the job.
+- With the timer at 4 pF, a 5 µs dip to 0.7 V at ss_1p08V_m40C_rlow, 125 C left the slices 2.9% off at the end of the ramp. The detector released det early in the dip, the timer ran through the dip and the ramp, and the filters opened while vbp was still moving by 4 mV, below the detector's threshold. The timer capacitor is now 6.7 pF, so the filters stay shorted for at least 13 µs after the detector releases.
+
+Filter step from leakage on vbpf
+--------------------------------
+
+When the filters opened after start-up, the slices stepped by up to 0.90% at ff_1p32V_125C, 125 C. At lock vbpf sat 1.43 mV above vbp there, because about 7 nA leaked into vbpf and crossed the 200 kΩ filter resistor. The output gates gave 5.4 nA of that and the bypass pMOS's junctions to its well on vdd gave 2.4 nA. The bypass pMOS now has its well on vbp, which leaves no junction voltage on the filtered side, and the filter is 75 kΩ with 36 cmim units in place of 200 kΩ with twelve, for about the same time constant. The gate leakage, which cannot be moved, now drops 0.33 mV.
