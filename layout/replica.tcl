@@ -181,6 +181,10 @@ proc rail {x1 x2 y width} {
 set pad_y 64.9
 set array_y [expr {$pad_y + 31.615}]
 set link_track {T0 63.4 T1 62.0 T2 60.6 Tr 59.2}
+set head_cut_y 63.85
+set tap_y 63.45
+set sink_track 61.0
+set ga_feed_y 59.5
 set feed_y 58.1
 set vss_upper 57.2
 set bus_ga 56.25
@@ -222,7 +226,7 @@ set drop_vbp 120.0
 set drop_k2 126.0
 set drop_vcasa 131.0
 set drop_ni 136.0
-set drop_gb 155.0
+set drop_gb 150.0
 set drop_c 156.0
 set drop_b 157.2
 set drop_da 190.0
@@ -280,10 +284,10 @@ foreach x [list $right(14) $right(16)] {
     stack [expr {$x - 0.34}] $feed_y
 }
 
-# Join the step units pad to pad
+# Join the step units head to head, as wide as the sense links
 for {set k 17} {$k < 24} {incr k} {
     set next [expr {$k + 1}]
-    wire metal1 [expr {$right($k) - 0.48}] [expr {$pad_y - 0.08}] [expr {$left($next) + 0.48}] [expr {$pad_y + 0.08}]
+    wire metal1 [expr {$right($k) - 0.48}] [expr {$pad_y - 0.6}] [expr {$left($next) + 0.48}] [expr {$pad_y + 0.08}]
 }
 
 # Draw the upper vss rail over a substrate strip
@@ -296,15 +300,40 @@ foreach x [list $left(0) $right(0) $left(6) $right(6) $left(12) $right(12) $left
     wire metal1 [expr {$x - 0.2}] $vss_upper [expr {$x + 0.2}] $pad_y
 }
 
-# Bring ga down in metal2, vc and gb in metal3
-set vc_x [expr {($right(20) + $left(21)) / 2.0}]
-foreach x [list $right(24) $vc_x] {
-    wire metal1 [expr {$x - 0.48}] [expr {$pad_y - 0.45}] [expr {$x + 0.48}] $pad_y
-    stack $x [expr {$pad_y - 0.3}]
+# Drive ga and sink Is at the step string's heads, each through a four-cut array on its outer strip
+# The gate lines leave from the inner strip of the same head, so Is drops nothing between a head and MA or MB.
+set ga_x $left(17)
+set gb_x $right(24)
+foreach x [list $ga_x $gb_x] outer {-1 1} {
+    set strip [expr {$x + 0.34 * $outer}]
+    set array_x [expr {$x + 0.45 * $outer}]
+    wire metal1 [expr {$strip - 0.14}] $head_cut_y [expr {$strip + 0.14}] [expr {$pad_y + 0.08}]
+    cuts via1 $array_x $head_cut_y 2 2
+    set strip [expr {$x - 0.34 * $outer}]
+    set tap [expr {$x - 1.2 * $outer}]
+    wire metal1 [expr {$strip - 0.14}] [expr {$tap_y - 0.15}] [expr {$strip + 0.14}] [expr {$pad_y + 0.08}]
+    hline metal1 $strip $tap $tap_y
 }
-wire metal1 [expr {$left(17) - 0.48}] [expr {$pad_y - 0.45}] [expr {$left(17) + 0.48}] $pad_y
-via $left(17) [expr {$pad_y - 0.3}]
-vline metal2 $left(17) [expr {$pad_y - 0.3}] $bus_ga
+
+# Give the amplifier a stub under the ga array, and drop MA's line from the ga tap
+wire metal2 [expr {$ga_x - 0.95}] $ga_feed_y [expr {$ga_x + 0.05}] [expr {$head_cut_y + 0.365}]
+via [expr {$ga_x + 1.2}] $tap_y
+vline metal2 [expr {$ga_x + 1.2}] $tap_y $bus_ga
+
+# Take Is down from the gb array, and MB's line from the gb tap
+wire metal2 [expr {$gb_x - 0.05}] [expr {$sink_track - 0.5}] [expr {$gb_x + 0.95}] [expr {$head_cut_y + 0.365}]
+stack [expr {$gb_x - 1.2}] $tap_y
+
+# Tap vc at the centre of the middle link, on a stub that carries no current
+set vc_x [expr {($right(20) + $left(21)) / 2.0}]
+vline metal1 $vc_x $tap_y [expr {$pad_y - 0.6}]
+stack $vc_x $tap_y
+
+# Carry Is from the gb head over its own track to the step-current sink
+wire metal2 [expr {$drop_gb - 0.5}] [expr {$sink_track - 0.5}] [expr {$gb_x + 0.95}] [expr {$sink_track + 0.5}]
+cuts via2 $drop_gb $sink_track 2 2
+wire metal3 [expr {$drop_gb - 0.5}] [expr {$strap_gb - 0.5}] [expr {$drop_gb + 0.5}] [expr {$sink_track + 0.5}]
+cuts via2 $drop_gb $strap_gb 2 2
 
 # Place the replica trio in one row, common centroid, a dummy at each end
 # Every drain runs 0.7 um below the diffusion to reach the vbp strap.
@@ -338,12 +367,12 @@ wire metal2 [expr {[lindex $trio_drains(A) 0] - 0.5}] [expr {$strap_a - 0.5}] [e
 wire metal2 [expr {$drop_c - 0.5}] [expr {$strap_c - 0.5}] [expr {[lindex $trio_drains(C) end] + 0.5}] [expr {$strap_c + 0.5}]
 hline metal2 $drop_b [lindex $trio_drains(B) end] $strap_b
 
-# Run the gate buses and land vc and gb from the step string
-hline metal2 $left(17) [expr {159.5 + 1.6 * 16}] $bus_ga
+# Run the gate buses from the taps, vc and gb down in metal3
+hline metal2 [expr {$ga_x + 1.2}] [expr {159.5 + 1.6 * 16}] $bus_ga
 hline metal2 $vc_x [expr {159.5 + 1.6 * 15}] $bus_vc
-hline metal2 $drop_gb $right(24) $bus_gb
-foreach x [list $vc_x $right(24)] bus [list $bus_vc $bus_gb] {
-    vline metal3 $x [expr {$pad_y - 0.3}] $bus
+hline metal2 [expr {159.5 + 1.6 * 3}] [expr {$gb_x - 1.2}] $bus_gb
+foreach x [list $vc_x [expr {$gb_x - 1.2}]] bus [list $bus_vc $bus_gb] {
+    vline metal3 $x $tap_y $bus
     via2 $x $bus
 }
 
@@ -362,7 +391,6 @@ dummy XNDD2 sg13_lv_nmos [contact XND_XNS 16] $nmos_top 4 8 top $vss_lower
 run XND_XNS [span 0 16] $vss_lower
 strap XND_XNS {1 7 9 15} $strap_ni
 strap XND_XNS {3 5 11 13} $strap_gb $drop_gb
-vline metal2 $drop_gb $strap_gb $bus_gb
 vline metal2 [contact XND_XNS 9] $strap_ni [gate_via XND_XNS [contact XND_XNS 9]]
 
 # Place the cascode bias sinks side by side, gates joined below, sources up to the rail
@@ -594,10 +622,10 @@ foreach x [list $sb_x [expr {$right(16) - 0.34}]] {
 }
 hline metal4 [expr {$right(16) - 0.34}] $sb_x $feed_y
 
-# Label the ports in order, vdd at the star and vss under the trio's centroid
+# Label the ports in order, vdd at the star, vss under the trio's centroid and ga on its stub
 set order 1
 foreach {name layer x y} [list vdd metal1 $star [expr {($rail_low + $rail_high) / 2.0}] \
-        vss metal1 173.1 $vss_lower ga metal2 140.0 $bus_ga gb metal2 170.0 $bus_gb \
+        vss metal1 173.1 $vss_lower ga metal2 [expr {$ga_x - 0.45}] [expr {$ga_feed_y + 0.5}] gb metal2 170.0 $bus_gb \
         vc metal2 170.0 $bus_vc da metal2 189.0 $strap_a vbp metal2 157.0 $strap_c \
         vcasp metal1 102.0 $rk2_y db metal2 158.0 $strap_b \
         sa metal1 [expr {$right(14) + 0.34}] [expr {$pad_y - 0.6}] \
