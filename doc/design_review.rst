@@ -249,7 +249,7 @@ A third review read the plan for the error and noise model, the peer bench and t
 The power cycle and the drawn core's hidden faults
 --------------------------------------------------
 
-A fourth review ran a power cycle on the extracted core and read the drawn cells in their GDS. Its findings are DR-19 to DR-24 and DR-28. LVS compares merged sizes and the extraction carries capacitance only, so the layout rows are stated from the placement order in the layout scripts and from hand estimates with the kit's typical sheet and via resistances (Metal1 0.110 Ω/sq, Metal2 to Metal5 0.088 Ω/sq, 9 Ω a via cut, from the kit's typical interconnect file) and its current limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut, from its technology LEF). The simulated results come from the runs named in each row, made on 2026-12-21.
+A fourth review ran a power cycle on the extracted core and read the drawn cells in their GDS. Its findings are DR-19 to DR-24, DR-28 and DR-35. LVS compares merged sizes and the extraction carries capacitance only, so the layout rows are stated from the placement order in the layout scripts and from hand estimates with the kit's typical sheet and via resistances (Metal1 0.110 Ω/sq, Metal2 to Metal5 0.088 Ω/sq, 9 Ω a via cut, from the kit's typical interconnect file) and its current limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut, from its technology LEF). The simulated results come from the runs named in each row, made on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +303,12 @@ A fourth review ran a power cycle on the extracted core and read the drawn cells
      - Lock is judged by a settled ga, IB between half and twice nominal, and sa - sb within 2 mV of 0.6 mV, the extracted core's systematic offset (0.55 to 0.65 mV over temperature at tt, -0.12 to +0.36 mV on the schematic over the corners), in every bench.
      - tests/test_lock.py. The gm·R bench at 90 samples at tt (``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90``), outside CI.
      - Every one of the 90 samples locked and was measured, with sa - sb from -0.82 to +1.75 mV (σ 0.52 mV). gm·R mismatch σ/mean is 1.51% with a 95% interval of 1.32 to 1.77% (from the χ² distribution of the sample variance). The gmr_mismatch row's 30 samples in ``make signoff`` are the first 30 of these seeds and give 1.47% (95% interval 1.17 to 1.98%). Before the change the same row gave 1.25%. The change added devices to the netlists (the dummies and the timer reset), and ngspice hands each seed's draws out in netlist order, so the two 30-sample figures are independent draws, which the ±13% scatter of a 30-sample σ covers.
+   * - DR-35
+     - The step string takes Is at its heads through single Via1 and Via2 cuts on 0.3 µm Metal2 and Metal3 lines, and the MA and MB gate buses join those lines 19.3 µm from the ga head and 15.3 to 32.9 µm from the gb head. With the 0.16 µm step links, 56.5 Ω (36 Ω of it in four cuts) sits in the sensed span in series with R_step: gm·R reads 0.27% low (0.48% at 20 Ω a cut), and vc sits 0.10 mV (0.22 mV) above the midpoint of the MA and MB gates.
+     - hidden gm·R error
+     - Kelvin taps, as the sense feeds have. Each head takes its current on the outer strip of its pad through a four-cut Via1 array. ga comes from a 1 µm Metal2 stub that holds the ga port, and Is leaves for its sink. The MA and MB lines leave the inner strip of the same pad and drop 1.2 µm inside the heads (x = 130.25 and 186.25 µm), and vc leaves the centre of the middle link on a stub. Is reaches the XNS strap on its own 1 µm Metal2 track (y = 61.0 µm) and 1 µm Metal3 drop (x = 150.0 µm) with four-cut Via2 arrays, clear of the MB gates. The seven step links are 0.68 µm of Metal1, as the sense links. The cell keeps its 195.4 × 128.2 µm.
+     - The hand estimate in the table below. The GDS with the rsil cells' own pads left out, where the ga stub and the MA line, and the Is track and the MB line, no longer meet. DRC, LVS and replica_crossings (``signoff run signoff/servo_core.toml``). gm·R at tt on the extracted core before and after (``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 0``). All run on 2026-12-21.
+     - No current-carrying metal or cut is left between a head and its gate tap. The span holds only the links, 1.8 Ω of Metal1, so gm·R reads 0.009% low at either cut resistance, and vc sits on the midpoint by symmetry. The feed and the sink lie outside the span and move only ga (31 µV) and the XNS drains (0.31 mV). At IB = 32 µA every cut on the path carries 1% of its limit and the 0.28 µm Metal1 strips 6%. DRC shows no violation, LVS matches 62 devices and 11 ports, and replica_crossings is 1 at tt, ss and ff. gm·R at tt is 4.008 before and after, because the extraction has no resistance.
 
 Matched groups in the drawn replica and amplifier, with centroids from the placement order (x in the cell's own µm):
 
@@ -389,3 +395,30 @@ Paths of 100 µA or more in the replica, with the narrowest line and the fewest 
      - Metal1 2.5 µm with Metal2
      - four-cut Via1 groups every 3 µm
      - 16%
+
+Series resistance on the step string's current path (DR-35), by hand with the figures above, Is = 10.7 µA (half of IB in the gm·R run at tt) and R_step = 20.9 kΩ (eight units of the kit's rsil model at 27 C). Figures in parentheses take the LEF's 20 Ω a cut. The span is the part of the path between the MA and MB gates, whose drop the trio sees as its step. Each tap sits over its head's far contact, about 0.1 Ω from the pad's mean, as the sense taps do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+   * - ga side, in the span
+     - 14.7 Ω (25.7 Ω): one Via1 cut and 19.3 µm of 0.3 µm Metal2 between the head and the ga port, where MA's bus joins
+     - none, MA's line leaves the head's pad on its own strip
+   * - Step links, in the span
+     - 7.7 Ω: seven links of 0.16 µm Metal1
+     - 1.8 Ω: seven links of 0.68 µm Metal1
+   * - gb side, in the span
+     - 34.1 Ω (67.1 Ω): three cuts, 9.8 µm of 0.3 µm Metal3 and 14.4 µm of 0.3 µm Metal2 to MB's mean gate
+     - none, MB's line leaves the head's pad on its own strip
+   * - Whole span
+     - 56.5 Ω (100.5 Ω), gm·R 0.27% (0.48%) low, vc 0.10 mV (0.22 mV) above the midpoint
+     - 1.8 Ω at either cut resistance, gm·R 0.009% low, vc on the midpoint
+   * - ga feed, outside the span
+     - part of the ga side above
+     - 2.9 Ω (5.6 Ω): four Via1 cuts, 3.9 µm of 1 µm Metal2 and 0.7 µm of 0.28 µm Metal1
+   * - Is sink to the XNS drains, outside the span
+     - 25.7 Ω (28.5 Ω) past MB's mean gate
+     - 29.3 Ω (40.3 Ω): three four-cut arrays, 41 µm of 1 µm Metal2, 10 µm of 1 µm Metal3, and the 0.3 µm XNS strap with one cut on each drain

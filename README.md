@@ -55,7 +55,7 @@ The replica, the error amplifier and the start-up are drawn with batch Magic scr
 
 | Cell | Size (µm) | Contents |
 |---|---|---|
-| replica | 195.4 × 128.2 | trio in common centroid (16 units and two dummies in one row), sense A and B in 14 rsil units with equal centroids and equal links, the step string and four dummies in one array, XND and XNS interdigitated, loads and copies in two pMOS groups with dummy fingers at every strip end and beside XSA, current paths on 1 µm lines with four-cut via arrays, vdd fed from one star point |
+| replica | 195.4 × 128.2 | trio in common centroid (16 units and two dummies in one row), sense A and B in 14 rsil units with equal centroids and equal links, the step string with Kelvin taps at its heads and four dummies in one array, XND and XNS interdigitated, loads and copies in two pMOS groups with dummy fingers at every strip end and beside XSA, current paths on 1 µm lines with four-cut via arrays, vdd fed from one star point |
 | error_amp | 258.1 × 37.4 | input pair ABBAABBA and mirror load ABBA, each with a dummy at both ends, Miller capacitor as six 17.5 µm cmim units, snaked 545 µm rppd |
 | startup | 22.4 × 10.5 | two detectors and the thick-oxide pull-down |
 
