@@ -5,10 +5,13 @@
 * Bias core
 * Xcomp_bias must stay. Without it the core rings at 5 to 11 MHz, which a
 * transient with steps above a few ns does not show.
+* The drains of Xfollow, Xbias_diode and Xdrive take both end strips in the
+* layout, but the kit's default for an even finger count gives the larger
+* junction to the source. Their junctions are therefore given as extracted.
 Xres_ref g vss vss rppd w=0.5u l=545u $ 277 kohm, about 1.55 uA at a Vgs near 0.43 V
 Xref a g vss vss sg13_lv_nmos w=1u l=24u $ near zero-TC density, so Vgs/R holds over PVT
-Xfollow pb a g vss sg13_lv_nmos w=10u l=2u $ weak inversion, needs little Vds
-Xbias_diode pb pb vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ low density keeps pb high enough for Xfollow at 1.08 V
+Xfollow pb a g vss sg13_lv_nmos w=10u l=2u ng=4 ad=2.65p pd=17.12u as=1.9p ps=11.52u $ weak inversion, needs little Vds
+Xbias_diode pb pb vdd vdd sg13_lv_pmos w=10u l=2u ng=2 ad=3.4p pd=21.36u as=1.9p ps=10.76u $ low density keeps pb high enough for Xfollow at 1.08 V
 Xref_src a pb vdd vdd sg13_lv_pmos w=2.6u l=2u $ 0.4 uA into Xref
 Xcomp_bias a vss cap_cmim w=10u l=10u $ 0.15 pF, dominant pole of the core loop
 
@@ -39,7 +42,7 @@ Xload_out1 n1 nd vss vss sg13_lv_nmos w=2.8u l=9u $ matches Xload_diode, two uni
 Xload_out2 n1 nd vss vss sg13_lv_nmos w=2.8u l=9u $ unit of Xload_out
 
 * Output stage
-Xdrive out n1 vss vss sg13_lv_nmos w=12u l=2u $ holds n1 at nd with a 15 uA load, for low systematic offset
+Xdrive out n1 vss vss sg13_lv_nmos w=12u l=2u ng=4 ad=3.18p pd=20.12u as=2.28p ps=13.52u $ holds n1 at nd with a 15 uA load, for low systematic offset
 Xsource out pb vdd vdd sg13_lv_pmos w=265u l=2u ng=53 $ 41.5 uA, covers a 35 uA load at the weakest corner
 
 * Miller compensation
