@@ -8,7 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import gmr, header, raw  # noqa: E402
+from tools import gmr, header, lock, raw  # noqa: E402
 from tools.spice import nodesets, run  # noqa: E402
 
 SLICES = 8
@@ -25,15 +25,11 @@ SATURATED = [
     "xdut.xcore.xamp.xdrive.nsg13_lv_nmos",
 ]
 
-# Lock window, half to twice nominal IB (21 uA at tt, 27 C, 1.2 V on the schematic)
-# sa - sb is judged about the systematic offset of the extracted core, 0.55 to
-# 0.65 mV over temperature at tt (0.1 mV on the schematic). The half width is
-# five times the amplifier's random sigma (0.4 mV), so a locked sample at the
-# tail of the offset spread still counts.
-IB_NOMINAL = 21e-6
-LOCK_OFFSET_V = 0.6e-3
-LOCK_HALF_WIDTH_V = 2e-3
-SETTLED_MAX_V = 1e-3
+# Lock window, shared with the decks
+# The path is written with {root} so that benches/mismatch.py finds the file
+# and copies it with this script.
+LOCK_WINDOW = "{root}/benches/lock_window.sp"
+WINDOW = lock.read(LOCK_WINDOW.format(root=ROOT))
 
 CIRCUIT = """\
 .include {header}
@@ -130,9 +126,7 @@ def measure(header_path, netlist_path, folder, headroom=False):
 
 
 def locked(result):
-    settled = abs(result["ga_shift"]) <= SETTLED_MAX_V
-    offset = result["sense_a"] - result["sense_b"] - LOCK_OFFSET_V
-    return settled and abs(offset) <= LOCK_HALF_WIDTH_V and 0.5 * IB_NOMINAL <= result["ib"] <= 2 * IB_NOMINAL
+    return WINDOW.holds(result["sense_a"] - result["sense_b"], result["ib"], result["ga_shift"])
 
 
 def main(arguments):

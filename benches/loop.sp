@@ -2,6 +2,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 * servo core opened at ga for the two injections
 .subckt servo_core vdd vss vbp vcasp
@@ -48,7 +49,7 @@ meas ac dc_gain_db find gain_db at=1k
 write loop_gain.raw gain_db phase_deg
 
 * report only a locked servo
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error - 0.6e-3) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
+if abs(op1.ga_error) < lock_ga_shift & abs(op1.lock_error - lock_offset) < lock_half_width & op1.ib > lock_ib_min & op1.ib < lock_ib_max
   let pm_deg = 180 + phase_ugf
   let ugf_mhz = ugf_hz/1e6
   print pm_deg ugf_mhz

@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 Vsupply supply 0 dc {vdd} pwl(0 0 2u {vdd}) ac 1
 Rsupply supply vdd 0.5
@@ -30,7 +31,7 @@ ac lin 1 1meg 1meg
 let transfer = abs(i(vdrain1)/v(vbias1))
 
 * report only a locked servo
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error - 0.6e-3) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
+if abs(op1.ga_error) < lock_ga_shift & abs(op1.lock_error - lock_offset) < lock_half_width & op1.ib > lock_ib_min & op1.ib < lock_ib_max
   let vbias_nv = noise1.onoise_spectrum*1e9
   let transfer_ms = transfer*1e3
   let bias_pa = noise1.onoise_spectrum*transfer*1e12

@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 Vsupply supply 0 dc {vdd} pwl(0 0 2u {vdd}) ac 1
 Rsupply supply vdd 0.5
@@ -26,7 +27,7 @@ noise v(sense) vsupply lin 1 1meg 1meg 1
 
 * report only a locked servo
 setplot noise1
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error - 0.6e-3) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
+if abs(op1.ga_error) < lock_ga_shift & abs(op1.lock_error - lock_offset) < lock_half_width & op1.ib > lock_ib_min & op1.ib < lock_ib_max
   write breakdown.raw
   let in_pa = onoise_spectrum*1e12
   print in_pa

@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 * settle, drop the supply to 0 for toff, then ramp back over 10 us
 .param toff={toff}
@@ -52,7 +53,7 @@ let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
 let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 meas tran lock_v find offset at=$&end_at
 meas tran ib_a find ib at=$&end_at
-if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6 & drift < 1e-3
+if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < lock_ib_max & drift < 1e-3
   let cycle_us = (settle - $&ramp_end)*1e6
   if cycle_us < 0
     let cycle_us = 0

@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 Vsupply supply 0 dc {vdd} pwl(0 0 2u {vdd}) ac 1
 Rsupply supply vdd 0.5
@@ -20,7 +21,7 @@ let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 ac lin 1 10k 10k
 
 * relative supply ripple over relative slice ripple, each slice
-if abs(op1.ga_error) < 1e-3 & abs(op1.lock_error - 0.6e-3) < 2e-3 & op1.ib > 10.5e-6 & op1.ib < 42e-6
+if abs(op1.ga_error) < lock_ga_shift & abs(op1.lock_error - lock_offset) < lock_half_width & op1.ib > lock_ib_min & op1.ib < lock_ib_max
   foreach k 1 2 3 4 5 6 7 8
     let ripple = abs(v(vdd))/op1.v(vdd)
     let slice = abs(i(vdrain$k))/abs(op1.i(vdrain$k))

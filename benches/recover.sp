@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 Vsupply supply 0 dc {vdd}
 Rsupply supply vdd 0.5
@@ -20,7 +21,7 @@ meas tran ib_a find ib at=20u
 let lock_mv = lock_v*1e3
 let ib_ua = ib_a*1e6
 let recovered = 0
-if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < lock_ib_max
   let recovered = 1
 end
 print ga_start lock_mv ib_ua recovered

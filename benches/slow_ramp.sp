@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 Vsupply supply 0 pwl(0 0 1m {vdd} 1.1m {vdd})
 Rsupply supply vdd 0.5
@@ -22,7 +23,7 @@ let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
 let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 meas tran lock_v find offset at=1.1m
 meas tran ib_a find ib at=1.1m
-if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < lock_ib_max
   let locked = 1
 else
   let locked = 0

@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 * 10 us ramp through the supply's source resistance
 Vsupply supply 0 pwl(0 0 10u {vdd})
@@ -41,7 +42,7 @@ meas tran lock_v find offset at=40u
 meas tran ib_a find ib at=40u
 
 * report only a locked servo
-if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6 & drift < 1e-3
+if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < lock_ib_max & drift < 1e-3
   let settle_us = (settle - 10e-6)*1e6
   if settle_us < 0
     let settle_us = 0

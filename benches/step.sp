@@ -2,6 +2,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 * servo core with a current step into ga
 .subckt servo_core vdd vss vbp vcasp
@@ -31,7 +32,7 @@ meas tran lock_v find offset at=16u
 meas tran ib_a find ib at=16u
 
 * report only a locked servo
-if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < lock_ib_max
   let decay = residual/peak
   let step_mv = (after - before)*1e3
   print decay step_mv

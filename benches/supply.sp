@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 Vsupply supply 0 dc {vdd} pwl(0 0 2u {vdd})
 Rsupply supply vdd 0.5
@@ -25,7 +26,7 @@ meas tran lock_v avg offset from=10u to=12u
 meas tran ib_a avg ib from=10u to=12u
 
 * report only a locked servo
-if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < lock_ib_max
   let iq_ma = iq*1e3
   print iq_ma
 else

@@ -3,6 +3,7 @@
 .include ../circuits/cgm_bias.sp
 .include load.sp
 .include sense_copy.sp
+.include lock_window.sp
 
 * 1 us ramp, then +-100 mV steps, a 5 us dip to 0.5 V and a 20 us drop to 0 V
 Vsupply supply 0 pwl(0 0 1u {vdd} 30u {vdd} 30.1u {vdd+0.1} 60u {vdd+0.1} 60.1u {vdd}
@@ -40,7 +41,7 @@ let offset = v(xdut.xcore.sa) - v(xdut.xcore.sb)
 let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 meas tran lock_v find offset at=275u
 meas tran ib_a find ib at=275u
-if abs(lock_v - 0.6e-3) < 2e-3 & ib_a > 10.5e-6 & ib_a < 42e-6
+if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < lock_ib_max
   let locked = 1
 else
   let locked = 0
