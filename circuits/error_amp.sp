@@ -42,7 +42,7 @@ Xload_out1 n1 nd vss vss sg13_lv_nmos w=2.8u l=9u $ matches Xload_diode, two uni
 Xload_out2 n1 nd vss vss sg13_lv_nmos w=2.8u l=9u $ unit of Xload_out
 
 * Output stage
-Xdrive out n1 vss vss sg13_lv_nmos w=12u l=2u ng=4 ad=3.18p pd=20.12u as=2.28p ps=13.52u $ holds n1 at nd with a 15 uA load, for low systematic offset
+Xdrive out n1 vss vss sg13_lv_nmos w=12u l=2u ng=4 ad=3.18p pd=20.12u as=2.28p ps=13.52u $ holds n1 near nd with a 15 uA load, its 3 um fingers leave -0.37 mV of systematic offset
 Xsource out pb vdd vdd sg13_lv_pmos w=265u l=2u ng=53 $ 41.5 uA, covers a 35 uA load at the weakest corner
 
 * Miller compensation
