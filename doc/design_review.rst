@@ -249,7 +249,7 @@ A third review read the plan for the error and noise model, the peer bench and t
 The power cycle and the drawn core's hidden faults
 --------------------------------------------------
 
-A fourth review ran a power cycle on the extracted core and read the drawn cells in their GDS. Its findings are DR-19 to DR-24 and DR-28. LVS compares merged sizes and the extraction carries capacitance only, so the layout rows are stated from the placement order in the layout scripts and from hand estimates with the kit's typical sheet and via resistances (Metal1 0.110 Ω/sq, Metal2 to Metal5 0.088 Ω/sq, 9 Ω a via cut, from the kit's typical interconnect file) and its current limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut, from its technology LEF). The simulated results come from the runs named in each row, made on 2026-12-21.
+A fourth review ran a power cycle on the extracted core and read the drawn cells in their GDS. Its findings are DR-19 to DR-24, DR-28 and DR-36. LVS compares merged sizes and the extraction carries capacitance only, so the layout rows are stated from the placement order in the layout scripts and from hand estimates with the kit's typical sheet and via resistances (Metal1 0.110 Ω/sq, Metal2 to Metal5 0.088 Ω/sq, 9 Ω a via cut, from the kit's typical interconnect file) and its current limits (Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, 0.4 mA a via cut, from its technology LEF). The simulated results come from the runs named in each row, made on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -300,9 +300,15 @@ A fourth review ran a power cycle on the extracted core and read the drawn cells
    * - DR-28
      - A Monte Carlo sample locked with sa - sb at 2.05 mV fell outside the 2 mV lock window, so gmr_mismatch read unmeasured at 90 samples.
      - gmr_mismatch unmeasured
-     - Lock is judged by a settled ga, IB between half and twice nominal, and sa - sb within 2 mV of 0.6 mV, the extracted core's systematic offset (0.55 to 0.65 mV over temperature at tt, -0.12 to +0.36 mV on the schematic over the corners), in every bench.
+     - Lock is judged by a settled ga, IB between half and twice nominal, and sa - sb within 2 mV of 0.6 mV, the extracted core's systematic offset (0.55 to 0.65 mV over temperature at tt, -0.12 to +0.36 mV on the schematic over the corners), in every bench. Since DR-36 the schematic gives the extracted core's 0.61 mV at tt.
      - tests/test_lock.py. The gm·R bench at 90 samples at tt (``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90``), outside CI.
      - Every one of the 90 samples locked and was measured, with sa - sb from -0.82 to +1.75 mV (σ 0.52 mV). gm·R mismatch σ/mean is 1.51% with a 95% interval of 1.32 to 1.77% (from the χ² distribution of the sample variance). The gmr_mismatch row's 30 samples in ``make signoff`` are the first 30 of these seeds and give 1.47% (95% interval 1.17 to 1.98%). Before the change the same row gave 1.25%. The change added devices to the netlists (the dummies and the timer reset), and ngspice hands each seed's draws out in netlist order, so the two 30-sample figures are independent draws, which the ±13% scatter of a 30-sample σ covers.
+   * - DR-36
+     - The schematic had Xdrive as one finger of 12 µm and Xfollow as one of 10 µm, where the layout draws four fingers of 3 µm and of 2.5 µm. LVS merges the fingers and passed, but Xdrive's narrow fingers shift the amplifier's systematic offset (inp - inn) from +0.10 mV on the schematic to -0.37 mV on the extracted amplifier, and the locked sa - sb from 0.13 to 0.61 mV at tt. The lock window's centre, half width and IB limits were typed into twelve decks and the gm·R bench.
+     - schematic hides the drawn offset
+     - Xdrive and Xfollow have ng=4. Xdrive, Xfollow and Xbias_diode take their drawn junction areas and perimeters, because their drains hold both end strips where the kit's default for an even finger count gives the larger junction to the source. Every other device of error_amp was checked against the extracted netlist and already matched in width, length, fingers and junctions. The shorted end dummies stay out of the schematic, as LVS drops them, and Xres_ref stays at 545 µm against the 545.04 µm extracted. The window is set once in benches/lock_window.sp as ``.csparam`` lines, which every locked deck includes and benches/gmr.py reads, failing on a missing or garbled file. It stays 0.6 ± 2 mV, five times the amplifier's random σ.
+     - LVS of error_amp (``signoff run signoff/servo_core.toml``). ``signoff sim signoff/cgm_bias.toml amp_offset --corner tt --samples 0`` and ``gmr --corner tt --samples 0``, each on the extracted core and with ``--schematic``, and amp_offset with ``--samples 30`` on the extracted amplifier. amp_open and loop at tt on both. One tt run of every locked deck. tests/test_lock.py.
+     - LVS passes. Before, schematic and extracted: amp_offset +0.101 and -0.373 mV, locked sa - sb 0.129 and 0.608 mV. After: amp_offset -0.373 and -0.373 mV, locked sa - sb 0.608 and 0.608 mV. Xdrive's fingers alone account for the change in amp_offset. amp_offset σ is 0.401 mV over 30 samples on the extracted amplifier, so 5σ is 2.0 mV. The extracted figures do not move, because the layout is unchanged. amp_gain is 66.1 dB on both, and loop_pm 67.6° to 72.7° on the schematic and 66.9° to 72.2° on the extracted core. Every locked deck prints its figures at tt with the shared window.
 
 Matched groups in the drawn replica and amplifier, with centroids from the placement order (x in the cell's own µm):
 

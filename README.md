@@ -100,7 +100,7 @@ The project adds rows of its own:
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.94% to +1.37% | extracted core |
 | The same, predicted by the model (model_temperature, stretch) | ±4% | -1.94% to +1.40% | model from block runs of the extracted core |
 
-The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the extracted core at tt. The window's half width is five times the amplifier's random offset σ. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
+The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
 Every row that is not met stands in `signoff/pending` with its best figure and reason, together with the parts that are not built yet.
 
@@ -174,9 +174,9 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 |---|---|
 | circuits | one subcircuit a file: replica, error_amp, startup, servo_core, distribution, local_diode, cgm_bias |
 | layout | one Magic script a drawn cell, the EXTBlock step and the picture script |
-| benches | ngspice decks, the gm·R, model and mismatch command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
+| benches | ngspice decks, the lock window, the gm·R, model and mismatch command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
 | model | the error and noise model: block runs, servo equations, Monte Carlo over the kit's mismatch constants, noise |
-| tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, ngspice runs, mismatch and noise grouping |
+| tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
 | tests | pytest; inputs that the project writes are in tests/cases, planted faults in tests/faults |
 | doc | datasheet and its curves (doc/plots.py), design review table, mismatch and noise breakdowns, design failures, layout picture |
