@@ -112,7 +112,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - blocks the headroom row
      - XPC and the outputs at L = 1.5 µm, cascodes at L = 0.35 µm and twice the width, XPA 12% wider. Two bias lines, one for the trio loads and the step copy (vcasa) and one for XPC and the outputs (vcasp), each from a diode at about 2.7 times its mains' density.
      - headroom row at every corner and end, on the schematic.
-     - 20.3 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 65 mV. The row includes the bias devices XPJ, XPJC, XNK1 and XNK2. XNK1 was 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V with the sinks at 4/16 µm. At 8/8 µm as two fingers, with XPJ at 4.4/4 µm, it keeps 31.8 mV there.
+     - 20.3 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 65 mV. With the amplifier's drawn fingers (DR-36) the least margin is 20.2 mV at the same point. The row includes the bias devices XPJ, XPJC, XNK1 and XNK2. XNK1 was 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V with the sinks at 4/16 µm. At 8/8 µm as two fingers, with XPJ at 4.4/4 µm, it keeps 31.8 mV there.
    * - DR-11
      - Every bench took IB from a probe inside the replica, which extraction renames.
      - every row unmeasured
@@ -308,7 +308,7 @@ A fourth review ran a power cycle on the extracted core and read the drawn cells
      - schematic hides the drawn offset
      - Xdrive and Xfollow have ng=4. Xdrive, Xfollow and Xbias_diode take their drawn junction areas and perimeters, because their drains hold both end strips where the kit's default for an even finger count gives the larger junction to the source. Every other device of error_amp was checked against the extracted netlist and already matched in width, length, fingers and junctions. The shorted end dummies stay out of the schematic, as LVS drops them, and Xres_ref stays at 545 µm against the 545.04 µm extracted. The window is set once in benches/lock_window.sp as ``.csparam`` lines, which every locked deck includes and benches/gmr.py reads, failing on a missing or garbled file. It stays 0.6 ± 2 mV, five times the amplifier's random σ.
      - LVS of error_amp (``signoff run signoff/servo_core.toml``). ``signoff sim signoff/cgm_bias.toml amp_offset --corner tt --samples 0`` and ``gmr --corner tt --samples 0``, each on the extracted core and with ``--schematic``, and amp_offset with ``--samples 30`` on the extracted amplifier. amp_open and loop at tt on both. One tt run of every locked deck. tests/test_lock.py.
-     - LVS passes. Before, schematic and extracted: amp_offset +0.101 and -0.373 mV, locked sa - sb 0.129 and 0.608 mV. After: amp_offset -0.373 and -0.373 mV, locked sa - sb 0.608 and 0.608 mV. Xdrive's fingers alone account for the change in amp_offset. amp_offset σ is 0.401 mV over 30 samples on the extracted amplifier, so 5σ is 2.0 mV. The extracted figures do not move, because the layout is unchanged. amp_gain is 66.1 dB on both, and loop_pm 67.6° to 72.7° on the schematic and 66.9° to 72.2° on the extracted core. Every locked deck prints its figures at tt with the shared window.
+     - LVS passes. Before, schematic and extracted: amp_offset +0.101 and -0.373 mV, locked sa - sb 0.129 and 0.608 mV. After: amp_offset -0.373 and -0.373 mV, locked sa - sb 0.608 and 0.608 mV. Xdrive's fingers alone account for the change in amp_offset. amp_offset σ is 0.401 mV over 30 samples on the extracted amplifier, so 5σ is 2.0 mV. The extracted figures do not move, because the layout is unchanged. amp_gain is 66.1 dB on both, and loop_pm 67.6° to 72.7° on the schematic and 66.9° to 72.2° on the extracted core. The schematic's least saturation margin moves from 20.3 to 20.2 mV, in the replica's XPC at ss_1p08V_m40C, -40 C, 1.08 V (``signoff sim signoff/headroom.toml gmr --samples 0``). Every locked deck prints its figures at tt with the shared window.
 
 Matched groups in the drawn replica and amplifier, with centroids from the placement order (x in the cell's own µm):
 

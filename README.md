@@ -88,7 +88,7 @@ The project adds rows of its own:
 | Highest sense level, every corner and end | at most 0.35 V | 0.297 V (ss_1p08V_m40C_rlow, 125 C, 1.08 V) | extracted core |
 | Start-up after the supply is off for 1, 5, 30 or 300 µs and ramps back over 10 µs (power_cycle), every corner at -40 and 125 C | at most 5 µs | 0.16 µs or less | extracted core |
 | Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 5.7e-6 | extracted core |
-| Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.3 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
+| Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.2 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
 | Error amplifier gain | at least 60 dB | 64.5 to 66.5 dB | extracted amplifier |
 | Error amplifier offset, σ | at most 0.7 mV | 0.40 mV, 30 samples | extracted amplifier |
 | Start-up kick into sb at IB = 0 | at least 0.5 µA | 3.3 to 4.8 µA | extracted start-up (`signoff/servo_core.toml`) |
