@@ -70,14 +70,18 @@ def test_deck_takes_the_shared_window(deck):
 
 # sa - sb just inside and just outside both edges
 
-@pytest.mark.parametrize("lock_mv", [CENTRE_MV, CENTRE_MV + HALF_WIDTH_MV - STEP_MV, CENTRE_MV - HALF_WIDTH_MV + STEP_MV])
+def edges(*values):
+    return [round(value, 6) for value in values]
+
+
+@pytest.mark.parametrize("lock_mv", edges(CENTRE_MV, CENTRE_MV + HALF_WIDTH_MV - STEP_MV, CENTRE_MV - HALF_WIDTH_MV + STEP_MV))
 def test_offset_inside_the_window_is_locked(lock_mv):
     print(f"lock: sa - sb = {lock_mv:.3f} mV, window {CENTRE_MV:.3f} +- {HALF_WIDTH_MV:.3f} mV")
     assert bench.locked(point(lock_mv=lock_mv))
 
 
-@pytest.mark.parametrize("lock_mv", [CENTRE_MV + HALF_WIDTH_MV + STEP_MV, CENTRE_MV - HALF_WIDTH_MV - STEP_MV,
-                                     CENTRE_MV + 3 * HALF_WIDTH_MV, CENTRE_MV - 3 * HALF_WIDTH_MV])
+@pytest.mark.parametrize("lock_mv", edges(CENTRE_MV + HALF_WIDTH_MV + STEP_MV, CENTRE_MV - HALF_WIDTH_MV - STEP_MV,
+                                          CENTRE_MV + 3 * HALF_WIDTH_MV, CENTRE_MV - 3 * HALF_WIDTH_MV))
 def test_offset_outside_the_window_is_not_locked(lock_mv):
     print(f"lock: sa - sb = {lock_mv:.3f} mV, window {CENTRE_MV:.3f} +- {HALF_WIDTH_MV:.3f} mV")
     assert not bench.locked(point(lock_mv=lock_mv))
@@ -85,19 +89,19 @@ def test_offset_outside_the_window_is_not_locked(lock_mv):
 
 # IB just inside and just outside both edges, and a ga that still moves
 
-@pytest.mark.parametrize("ib_ua", [IB_MIN_UA + STEP_UA, IB_MAX_UA - STEP_UA])
+@pytest.mark.parametrize("ib_ua", edges(IB_MIN_UA + STEP_UA, IB_MAX_UA - STEP_UA))
 def test_current_inside_the_window_is_locked(ib_ua):
     print(f"lock: IB = {ib_ua:.2f} uA")
     assert bench.locked(point(ib_ua=ib_ua))
 
 
-@pytest.mark.parametrize("ib_ua", [IB_MIN_UA - STEP_UA, IB_MAX_UA + STEP_UA, 0.0])
+@pytest.mark.parametrize("ib_ua", edges(IB_MIN_UA - STEP_UA, IB_MAX_UA + STEP_UA, 0.0))
 def test_current_outside_the_window_is_not_locked(ib_ua):
     print(f"lock: IB = {ib_ua:.2f} uA")
     assert not bench.locked(point(ib_ua=ib_ua))
 
 
-@pytest.mark.parametrize("ga_shift_mv", [GA_SHIFT_MV + STEP_MV, -GA_SHIFT_MV - STEP_MV])
+@pytest.mark.parametrize("ga_shift_mv", edges(GA_SHIFT_MV + STEP_MV, -GA_SHIFT_MV - STEP_MV))
 def test_moving_ga_is_not_locked(ga_shift_mv):
     print(f"lock: ga moved {ga_shift_mv:.2f} mV")
     assert not bench.locked(point(ga_shift_mv=ga_shift_mv))
