@@ -12,7 +12,7 @@ Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
 
 .control
 save i(vdrain1) i(vdrain2) i(vdrain3) i(vdrain4) i(vdrain5) i(vdrain6) i(vdrain7) i(vdrain8)
-+ v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy)
++ v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy) v(xdut.vbp) v(xdut.xdist.vbpf)
 tran 20n 40u 0 50n
 
 * last time each slice current leaves its 1% band, and its largest error
@@ -47,6 +47,10 @@ let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
 meas tran lock_v find offset at=40u
 meas tran ib_a find ib at=40u
 
+* leakage drop across the gate filter at the end
+let filter_drop = v(xdut.xdist.vbpf) - v(xdut.vbp)
+meas tran filter_v find filter_drop at=40u
+
 * report only a locked servo
 if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < lock_ib_max & drift < 1e-3
   let settle_us = (settle - 10e-6)*1e6
@@ -54,7 +58,8 @@ if abs(lock_v - lock_offset) < lock_half_width & ib_a > lock_ib_min & ib_a < loc
     let settle_us = 0
   end
   let error_pct = 100*peak
-  print settle_us error_pct
+  let filter_mv = 1e3*filter_v
+  print settle_us error_pct filter_mv
 else
   echo startup: the servo did not settle into lock
 end
