@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/cgm_bias.toml
 CORNERS = tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow
 
-.PHONY: test unit layout signoff picture plots pending gmr dr1 robust crossed mismatch noise clean FORCE
+.PHONY: test unit layout signoff picture plots pending gmr dr1 robust supply-events crossed mismatch noise clean FORCE
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN = replica error_amp startup
@@ -51,6 +51,10 @@ dr1:
 # Supply steps, dips, drops and a 1 ms ramp on the drawn core
 robust: layout
 	signoff sim $(CONFIG) supply_events slow_ramp recover --corner $(CORNERS) --at temp=-40,125
+
+# Brown-outs to every level below the supply and a slow drop, on the drawn core
+supply-events: layout
+	$(PYTHON) benches/supply_events.py
 
 # Each block's shortest bench at the crossings of the specification's ranges
 CROSSED = ff_1p08V_125C_rhigh,sf_m40C,sf_125C,fs_m40C,fs_125C,ff_1p32V_125C_cwcs,ss_1p08V_m40C_cbcs

@@ -162,6 +162,7 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 |---|---|
 | `make dr1` | ga swept open-loop from 0 to the supply at the four corners and both supply ends, counting the zero crossings of sa - sb, and a start from ga at the supply |
 | `make robust` | supply steps of ±100 mV, a dip to 0.5 V, a drop to 0 V, a 1 ms ramp and a start from ga at the supply, at the four corners and both temperature ends |
+| `make supply-events` | brown-outs to every level from 0.1 V up to 0.1 V below the corner's supply, held 1, 5 or 30 µs, and a 100 µs fall to 0 V, at the four corners and both temperature ends, printing the worst settling, the misses, the runs that did not lock and the largest slice error per corner and temperature |
 | `make crossed` | each block's shortest testbench at the crossings of the specification's ranges (fast MOS with high rsil, sf and fs, cap corners against the loop) |
 | `make mismatch` | gmr_mismatch broken down by device group, 30 samples a group on the schematic |
 | `make noise` | slice current noise at 1 MHz broken down by device group, on the schematic, into doc/noise.rst |
