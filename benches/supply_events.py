@@ -170,13 +170,16 @@ def read_run(case, log):
 
 
 def check_values(folder, results):
-    # The row's values in values.csv must be the ones read from the logs.
+    # signoff lists a row's values only when every run gave one, and then
+    # they must be the ones read from the logs.
     table = folder / "spec" / "values.csv"
     if not table.is_file():
         raise SweepError(f"signoff left no {table}")
     with open(table, newline="") as stream:
         listed = sorted(float(line["value"]) for line in csv.DictReader(stream) if line["row"] == BENCH)
     found = sorted(result.figure for result in results if result.figure is not None)
+    if not listed and len(found) < len(results):
+        return
     agree = all(math.isclose(one, other, rel_tol=1e-6, abs_tol=1e-9) for one, other in zip(listed, found))
     if len(listed) != len(found) or not agree:
         raise SweepError(f"{table} lists {len(listed)} values of {BENCH}, the run logs give {len(found)} others")

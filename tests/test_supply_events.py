@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import importlib.util
+import shutil
 
 import pytest
 
@@ -22,7 +23,8 @@ def case(temp, level, dip, fall="0.5u", corner="tt"):
 
 def plan():
     points = ((0.3, "5u"), (0.7, "5u"), (0.7, "30u"))
-    return {"tt": [case(temp, level, dip) for temp in (-40, 125) for level, dip in points]}
+    return {"tt": [case(temp, level, dip) for temp in (-40, 125) for level, dip in points],
+            "drop": [case(-40, 0.0, "1u", "100u", corner) for corner in ("tt", "ss_1p08V_m40C_rlow")]}
 
 
 # Logs of a known sweep
@@ -34,12 +36,22 @@ def test_known_table():
     assert printed + "\n" == (BUILD / "table.txt").read_text()
 
 
-def test_values_must_match_the_logs(tmp_path):
-    # drop one locked case, so values.csv lists a figure that no log gives
-    results = [result for result in sweep.read(plan(), BUILD) if result.figure != 7.2]
-    print(f"supply_events: {len(results)} results checked against values.csv")
+def test_values_must_match_the_logs():
+    # change one locked figure, so values.csv lists a value that no log gives
+    results = sweep.read({"drop": plan()["drop"]}, BUILD)
+    results[0].figure += 0.5
+    print(f"supply_events: {len(results)} drop results checked against values.csv")
     with pytest.raises(sweep.SweepError, match="values.csv"):
-        sweep.check_values(BUILD / "tt", results)
+        sweep.check_values(BUILD / "drop", results)
+
+
+def test_values_missing_while_every_log_has_a_figure(tmp_path):
+    # empty values.csv beside logs that all give a figure
+    shutil.copytree(BUILD / "drop", tmp_path / "drop")
+    (tmp_path / "drop" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    print(f"supply_events: drop logs with an empty values.csv in {tmp_path}")
+    with pytest.raises(sweep.SweepError, match="values.csv"):
+        sweep.read({"drop": plan()["drop"]}, tmp_path)
 
 
 # Worst case
