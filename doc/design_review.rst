@@ -390,6 +390,46 @@ Paths of 100 µA or more in the replica, with the narrowest line and the fewest 
      - four-cut Via1 groups every 3 µm
      - 16%
 
+Supply events, leakage on the filtered lines and the drawn core's last faults
+-----------------------------------------------------------------------------
+
+A fifth review reran the power-cycle cases on the extracted core, tried supply events that the power_cycle row does not cover, measured the redrawn cells from their GDS and probed the start-up at the hot corners. Its findings are DR-34 to DR-37. The simulated results come from the runs named in each row, made on 2026-12-21 on the extracted replica, error amplifier and start-up with the distribution and local diodes from the schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 20 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - DR-34
+     - At tt, 27 C, 1.2 V the supply falls in 0.5 µs to 0.7 V, stays 5 µs and ramps back over 10 µs. The slices settle 11.8 µs after the ramp and are 4.35% off 5 µs after it. det holds 0.73 V when the ramp starts, because XPZ drains it only to the dip level plus |Vtp| and XPQ cannot lift clear below about 0.5 V of supply, so the filters stay in circuit while vbp moves.
+     - fails start-up after a brown-out
+     - A window detector compares small copies of the output mirror on vbp (XWA, XWD) and on vbpf (XWB, XWU) through two nMOS mirrors, and empties det through thick-oxide nMOS (XER, XEF) while the two currents differ by more than 5%, a threshold of 4 to 14 mV on the gate line over the corners and mismatch. Closing the bypass removes the difference it senses, so it cannot chatter. The timer capacitor grew from 4 to 6.7 pF, so the filters stay shorted for at least 13 µs after the detector releases, which keeps them shorted through the ramp back. A vcasp window was left out: vcasp reaches the slices only through their cascodes, and every brown-out that moved vcasp moved vbp past the threshold first in the runs below. Three earlier forms failed (doc/failures.rst).
+     - Project rows brown_out and brown_out_error (benches/brown_out.sp): dips to 0.3 and 0.7 V for 5 µs at the four corners and -40 and 125 C, at most 5 µs after the ramp and at most 0.5% error from 1 µs after it. ``make supply-events``: dip levels from 0.1 V to 0.1 V below each corner's supply in 0.1 V steps for 1, 5 and 30 µs, and a drop to 0 V over 100 µs, 254 cases. The detector's trip points over 30 Monte Carlo samples at tt, from a DC sweep of vbpf against vbp. startup, power_cycle, noise_bias, supply_current and psrr at every corner. ``make robust`` and ``make dr1``.
+     - SWEEP_RESULT
+   * - DR-35
+     - The step string takes Is at its heads through single Via1 and Via2 cuts on 0.3 µm Metal2 and Metal3 lines, and the MA and MB gate buses join those lines 19.3 µm from the ga head and 15.3 to 32.9 µm from the gb head. With the 0.16 µm step links, 56.5 Ω (36 Ω of it in four cuts) sits in the sensed span in series with R_step: gm·R reads 0.27% low (0.48% at 20 Ω a cut), and vc sits 0.10 mV (0.22 mV) above the midpoint of the MA and MB gates.
+     - hidden gm·R error
+     - Kelvin taps, as the sense feeds have. Each head takes its current on the outer strip of its pad through a four-cut Via1 array. ga comes from a 1 µm Metal2 stub that holds the ga port, and Is leaves for its sink. The MA and MB lines leave the inner strip of the same pad and drop 1.2 µm inside the heads (x = 130.25 and 186.25 µm), and vc leaves the centre of the middle link on a stub. Is reaches the XNS strap on its own 1 µm Metal2 track (y = 61.0 µm) and 1 µm Metal3 drop (x = 150.0 µm) with four-cut Via2 arrays, clear of the MB gates. The seven step links are 0.68 µm of Metal1, as the sense links. The cell keeps its 195.4 × 128.2 µm.
+     - The hand estimate in the table below. The GDS with the rsil cells' own pads left out, where the ga stub and the MA line, and the Is track and the MB line, no longer meet. DRC, LVS and replica_crossings (``signoff run signoff/servo_core.toml``). gm·R at tt on the extracted core before and after (``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 0``). All run on 2026-12-21.
+     - No current-carrying metal or cut is left between a head and its gate tap. The span holds only the links, 1.8 Ω of Metal1, so gm·R reads 0.009% low at either cut resistance, and vc sits on the midpoint by symmetry. The feed and the sink lie outside the span and move only ga (31 µV) and the XNS drains (0.31 mV). At IB = 32 µA every cut on the path carries 1% of its limit and the 0.28 µm Metal1 strips 6%. DRC shows no violation, LVS matches 62 devices and 11 ports, and replica_crossings is 1 at tt, ss and ff. gm·R at tt is 4.008 before and after, because the extraction has no resistance.
+   * - DR-36
+     - The schematic had Xdrive as one finger of 12 µm and Xfollow as one of 10 µm, where the layout draws four fingers of 3 µm and of 2.5 µm. LVS merges the fingers and passed, but Xdrive's narrow fingers shift the amplifier's systematic offset (inp - inn) from +0.10 mV on the schematic to -0.37 mV on the extracted amplifier, and the locked sa - sb from 0.13 to 0.61 mV at tt. The lock window's centre, half width and IB limits were typed into twelve decks and the gm·R bench.
+     - schematic hides the drawn offset
+     - Xdrive and Xfollow have ng=4. Xdrive, Xfollow and Xbias_diode take their drawn junction areas and perimeters, because their drains hold both end strips where the kit's default for an even finger count gives the larger junction to the source. Every other device of error_amp was checked against the extracted netlist and already matched in width, length, fingers and junctions. The shorted end dummies stay out of the schematic, as LVS drops them, and Xres_ref stays at 545 µm against the 545.04 µm extracted. The window is set once in benches/lock_window.sp as ``.csparam`` lines, which every locked deck includes and benches/gmr.py reads, failing on a missing or garbled file. It stays 0.6 ± 2 mV, five times the amplifier's random σ.
+     - LVS of error_amp (``signoff run signoff/servo_core.toml``). ``signoff sim signoff/cgm_bias.toml amp_offset --corner tt --samples 0`` and ``gmr --corner tt --samples 0``, each on the extracted core and with ``--schematic``, and amp_offset with ``--samples 30`` on the extracted amplifier. amp_open and loop at tt on both. One tt run of every locked deck. tests/test_lock.py.
+     - LVS passes. Before, schematic and extracted: amp_offset +0.101 and -0.373 mV, locked sa - sb 0.129 and 0.608 mV. After: amp_offset -0.373 and -0.373 mV, locked sa - sb 0.608 and 0.608 mV. Xdrive's fingers alone account for the change in amp_offset. amp_offset σ is 0.401 mV over 30 samples on the extracted amplifier, so 5σ is 2.0 mV. The extracted figures do not move, because the layout is unchanged. amp_gain is 66.1 dB on both, and loop_pm 67.6° to 72.7° on the schematic and 66.9° to 72.2° on the extracted core. The schematic's least saturation margin moves from 20.3 to 20.2 mV, in the replica's XPC at ss_1p08V_m40C, -40 C, 1.08 V (``signoff sim signoff/headroom.toml gmr --samples 0``). Every locked deck prints its figures at tt with the shared window.
+   * - DR-37
+     - At lock vbpf sits above vbp by 0.29 mV at tt, 27 C and by 1.43 mV at ff_1p32V_125C, 125 C, because about 7 nA leaks into vbpf there (5.4 nA of gate current from the output devices, 2.4 nA from the bypass pMOS's junctions to its well on vdd) and crosses the 200 kΩ filter resistor. The slices step by up to 0.90% when the filters open after start-up, so the startup row's 1% band holds by 0.1 pp.
+     - eats the startup band, gm·R error at hot corners
+     - XSP and XSCP have their wells on vbp and vcasp, so no junction on the filtered side carries a voltage. The gate leakage of the output devices cannot be moved, so the mirror gate filter is 75 kΩ of rppd with 36 cmim units (48 pF) in place of 200 kΩ with twelve, for about the same time constant with the output gates. Apart from the output gates and the bypass devices' filtered terminals, only the detector's two 36 µm² gates (XWB, XWU) touch vbpf. The cascode filter keeps 200 kΩ, because vcasp reaches the slices only through the cascodes.
+     - Project rows startup_error, power_cycle_error and brown_out_error, at most 0.5% from 1 µs after the ramp to the end of the run, at every corner and both temperature ends. The start-up testbench prints vbpf - vbp at its end (filter_mv). noise_bias at every corner.
+     - LEAK_RESULT
+
 Series resistance on the step string's current path (DR-35), by hand with the figures above, Is = 10.7 µA (half of IB in the gm·R run at tt) and R_step = 20.9 kΩ (eight units of the kit's rsil model at 27 C). Figures in parentheses take the LEF's 20 Ω a cut. The span is the part of the path between the MA and MB gates, whose drop the trio sees as its step. Each tap sits over its head's far contact, about 0.1 Ω from the pad's mean, as the sense taps do.
 
 .. list-table::

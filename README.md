@@ -10,7 +10,7 @@ and the centre device MC (six units) carries the slice's current density. Low-vo
 
 Each mirror family has its own cascode bias line. A diode at about 2.7 times the mains' density sets the cascode gates, so the mains' V_SD tracks their V_DSsat over process and temperature: vcasa serves the trio loads, the step-current copy and the two sense copies, and vcasp serves XPC and the eight outputs. The sense copies are cascoded too, so the sensed ratio does not depend on their drain voltage.
 
-The outputs take their gate and cascode lines through RC filters (200 kΩ of rppd and cmim to vdd, about 4 µs on the gate line), which keep the servo's small-current mirrors, sense network and amplifier out of the slice current at 1 MHz. Transmission gates short both filters at power-up. A timer, which charges only while the supply is up and XPC draws current, opens them 13 to 18 µs after a 10 µs ramp starts, once the servo has settled at every corner. The timer is emptied whenever the supply goes away, by a pMOS that drains it while the supply is off and by a copy of the first local diode that clears it until the outputs deliver current again, so a ramp after a short interruption also starts with the filters shorted.
+The outputs take their gate and cascode lines through RC filters to vdd (75 kΩ of rppd and 48 pF of cmim on the gate line, 200 kΩ and 5.4 pF on the cascode line, about 4 µs each with the gates they drive), which keep the servo's small-current mirrors, sense network and amplifier out of the slice current at 1 MHz. The output gates leak up to 5 nA into the gate line at ff, 125 C, so that filter's resistor is kept low and its capacitor large, and the bypass pMOS have their wells on the unfiltered side, which leaves no junction leaking into the filtered lines. Transmission gates short both filters at power-up. A timer, which charges only while the supply is up and XPC draws current, opens them 18 to 28 µs after a 10 µs ramp starts, once the servo has settled at every corner. The timer is emptied whenever the supply goes away, by a pMOS that drains it while the supply is off and by a copy of the first local diode that clears it until the outputs deliver current again. A window detector empties it too, whenever small copies of an output device on the gate line and on its filtered copy differ by more than 5% in current, so a brown-out to any level, which the filters would otherwise stretch, restarts the timer with the filters shorted. Shorting the filters removes the difference that the detector sees, so it settles back without chatter.
 
 The start-up circuit acts on the sense node sb rather than on ga. It lifts sb while IB is near zero and pulls it down far above nominal IB, so the amplifier itself moves ga and the two never drive ga against each other. Its pull-down is a thick-oxide nMOS, which stays off with its gate a little above ground at ff, 125 C.
 
