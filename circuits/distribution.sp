@@ -127,6 +127,6 @@ XWU rise vbpf vdd vdd sg13_lv_pmos w=1.43u l=24u $ 1/1.05 of XWB, rise goes high
 XWNU rise sense_a vss vss sg13_lv_nmos w=1u l=48u $ mirrors XWA's current
 XWD fall vbp vdd vdd sg13_lv_pmos w=1.43u l=24u $ 1/1.05 of XWA, fall goes high once the vbp copy carries 5% more
 XWND fall sense_b vss vss sg13_lv_nmos w=1u l=48u $ mirrors XWB's current
-XER det rise vss vss sg13_hv_nmos w=1u l=1u $ thick oxide, its threshold keeps it off at rise's resting 0.26 V at ff, 125 C
-XEF det fall vss vss sg13_hv_nmos w=1u l=1u $ same as XER
+XER det rise vss vss sg13_hv_nmos w=4u l=1u $ thick oxide, off at rise's resting 0.26 V at ff, 125 C, empties det within about 1 us at tt
+XEF det fall vss vss sg13_hv_nmos w=4u l=1u $ same as XER
 .ends distribution
