@@ -62,7 +62,7 @@ Results
 Every figure below comes from one of three runs, all made on 2026-12-21:
 
 - Extracted: ``make signoff`` (``signoff run signoff/cgm_bias.toml``). The replica, error amplifier and start-up are simulated from their extracted layout, and the distribution, local diodes and wires from the schematic.
-- Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr power_cycle --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
+- Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr power_cycle brown_out --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
 - Model: the model and prediction benches of the same ``make signoff``, from block runs on the extracted core.
 
 Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS with low rsil). Rows with ends run at 1.08 and 1.32 V and at -40 and 125 C at each corner.
@@ -78,24 +78,24 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - Extracted
    * - gm·R at tt, 27 C, 1.2 V
      - 3.8 to 4.2
-     - 4.008
-     - 3.997
-     - 4.008
+     - 4.011
+     - 4.011
+     - 4.011
    * - gm·R at each corner
      - 3.6 to 4.4
-     - 3.945 to 4.040
-     - 3.931 to 4.032
-     - 3.946 to 4.040
+     - 3.946 to 4.055
+     - 3.947 to 4.054
+     - 3.947 to 4.055
    * - gm·R deviation, every corner and end
      - ±4%
-     - -1.94 to +1.40%
-     - -1.96 to +1.44%
-     - -1.94 to +1.37%
+     - -1.99 to +1.69%
+     - -1.99 to +1.65%
+     - -1.99 to +1.65%
    * - Servo gm·R mismatch, σ/mean at tt
      - at most 2% (3σ 6%)
      - 1.59%, 500 draws
-     - 1.28%, 30 samples
-     - 1.47%, 30 samples
+     - 1.46%, 30 samples
+     - 1.59%, 30 samples
    * - Diode current mismatch, pooled variance at tt
      - at most 1.0 %²
      - 0.052 %², 500 draws
@@ -103,46 +103,56 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - 0.047 %², 30 samples
    * - Loop phase margin, eight slices loaded
      - at least 55°
-     -
-     - 66.3° at ff, 125 C, 1.32 V
+     - 
+     - 66.2° at ff, 125 C, 1.32 V
      - 65.5° at ff, 125 C, 1.32 V
    * - Start-up after a 10 µs ramp to 1.08 V
      - at most 5 µs
-     -
-     - 0.09 µs at ss_1p08V_m40C, 125 C
-     - 0.16 µs at ss_1p08V_m40C, 125 C
+     - 
+     - 0.33 µs at ss_1p08V_m40C, 125 C
+     - 0.32 µs at ss_1p08V_m40C, 125 C
    * - Start-up after the supply is off for 1 to 300 µs (own row)
      - at most 5 µs
-     -
-     - 0.09 µs at ss_1p08V_m40C, 125 C
-     - 0.16 µs at ss_1p08V_m40C, 125 C
+     - 
+     - 0.32 µs at ss_1p08V_m40C, 125 C
+     - 0.31 µs at ss_1p08V_m40C, 125 C
+   * - Start-up after a brown-out to 0.3 or 0.7 V for 5 µs (own row)
+     - at most 5 µs
+     - 
+     - 0.011 µs at ss_1p08V_m40C_rlow, 125 C
+     - 0.002 µs at ss_1p08V_m40C_rlow, 125 C
+   * - Largest slice error after the ramp, every start-up, power-cycle and brown-out case (own rows)
+     - at most 0.5%
+     - 
+     - 0.26% at ff_1p32V_125C
+     - 0.26% at ff_1p32V_125C
    * - Supply current less delivered current, tt
      - at most 0.6 mA
-     -
-     - 0.526 mA
-     - 0.528 mA
+     - 
+     - 0.527 mA
+     - 0.527 mA
    * - Model against transistors, gm·R deviation
      - at most 1 pp
-     - 0.039 pp at ff, 125 C, 1.08 V
-     -
-     -
+     - 0.038 pp at ff, 125 C, 1.08 V
+     - 
+     - 
    * - Slice current noise at 1 MHz, tt (stretch)
      - at most 20 pA/√Hz
      - 33.5 pA/√Hz
-     - 33.6 pA/√Hz (40.5 at ss_1p08V_m40C_rlow)
-     - 33.7 pA/√Hz (40.7 at ss_1p08V_m40C_rlow)
+     - 33.7 pA/√Hz (40.6 at ss_1p08V_m40C_rlow)
+     - 33.7 pA/√Hz (40.6 at ss_1p08V_m40C_rlow)
    * - Bias generator's share of that noise (stretch, own row)
      - at most 20 pA/√Hz
      - 15.6 pA/√Hz
      - 15.7 pA/√Hz (14.5 to 18.8)
-     - 15.7 pA/√Hz (14.5 to 18.9)
+     - 15.7 pA/√Hz (14.5 to 18.8)
    * - Supply rejection at 10 kHz (stretch)
      - at least 34 dB
-     -
-     - 32.1 dB at tt, 18.6 dB at ss_1p08V_m40C_rlow
-     - 31.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
+     - 
+     - 32.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
+     - 32.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
 
-The gm·R mismatch of the 30 transistor samples is known to about ±13% (95% interval 1.17 to 1.98% on the extracted core). A 90-sample run of the same bench, outside CI, gave 1.51% (1.32 to 1.77%), with every sample locked. The model's 500 draws give 1.59%, with the trio at 1.29%, the sense copies at 0.55%, the step path at 0.50%, the local diodes and slices at 0.45%, the amplifier's input pair at 0.17% and the distribution master at 0.12%. The group shares of ``make mismatch`` on the schematic (doc/mismatch.rst) are 1.28, 0.58, 0.55, 0.33 and 0.25% for the same groups.
+The gm·R mismatch of the 30 transistor samples is known to about ±13% (95% interval 1.26 to 2.13% on the extracted core). A 90-sample run of the same bench before the brown-out detector was added, outside CI, gave 1.51% (1.32 to 1.77%), with every sample locked. Adding devices to the netlist changes which draws each seed gives, so today's 30 samples are independent of those. The model's 500 draws give 1.59%, with the trio at 1.29%, the sense copies at 0.55%, the step path at 0.50%, the local diodes and slices at 0.45%, the amplifier's input pair at 0.17% and the distribution master at 0.12%. The group shares of ``make mismatch`` on the schematic (doc/mismatch.rst) are 1.28, 0.58, 0.55, 0.33 and 0.25% for the same groups.
 
 Curves
 ------
@@ -218,39 +228,39 @@ gm·R then factors as (ρ - 1)/(N_B·γ) · R_ref/R_step · (W_s/W_u)/s · f_sli
      - gm·R
    * - tt, -40 C, 1.32 V
      - 0.00
-     - -0.32
+     - -0.33
      - 0.00
      - -0.10
-     - -0.41
-     - -0.84
+     - -0.43
+     - -0.85
    * - tt, 125 C, 1.08 V
      - +0.32
      - +0.07
      - 0.00
      - +0.40
-     - -0.09
-     - +0.70
+     - +0.10
+     - +0.89
    * - ss_1p08V_m40C, -40 C, 1.08 V
      - +0.17
-     - -1.19
+     - -1.20
      - 0.00
      - +0.15
-     - -0.70
-     - -1.57
+     - -0.75
+     - -1.61
    * - ss_1p08V_m40C_rlow, -40 C, 1.32 V
      - 0.00
-     - -0.56
+     - -0.57
      - 0.00
      - +0.85
-     - -2.22
-     - -1.94
+     - -2.27
+     - -1.99
    * - ff_1p32V_125C, 125 C, 1.08 V
      - +0.72
      - +0.08
      - 0.00
      - +0.86
-     - -0.26
-     - +1.40
+     - +0.02
+     - +1.69
 
 The slice term is the largest. The slice's drain sits at 0.6 V while MC's drain follows vdd - V_SG, and the distribution's copy ratio moves with the outputs' drain voltage, so f_slice carries the supply and process terms that the ratios do not cancel. The resistor ratio holds to 0.01%. At tt the amplifier's systematic offset (-0.61 mV) raises ρ from 9 to 9.03.
 
@@ -266,25 +276,25 @@ The model's agreement with the transistors on gm·R deviation (row model_agreeme
      - 1.32 V, -40 C
      - 1.32 V, 125 C
    * - tt
-     - 0.004
      - 0.003
+     - 0.001
      - 0.000
-     - 0.006
+     - 0.004
    * - ss_1p08V_m40C
      - 0.009
-     - 0.022
+     - 0.007
      - 0.004
-     - 0.002
+     - 0.000
    * - ff_1p32V_125C
      - 0.000
-     - 0.039
-     - 0.003
-     - 0.019
+     - 0.038
+     - 0.004
+     - 0.017
    * - ss_1p08V_m40C_rlow
      - 0.014
-     - 0.014
+     - 0.016
      - 0.004
-     - 0.011
+     - 0.000
 
 The agreement is close because the block runs hold the trio drains, vbp and vcasp at the replica's own lock, so the model differs from the whole circuit only by the amplifier's finite gain and offset, by the start-up's leak into sb and by the supply's source resistance. The model's Monte Carlo draws each group's threshold and current factor from the kit's own mismatch constants (read from its lv MOS mismatch library) and the device sizes in the schematics, shifts the measured curves and ratios by them and solves the servo again. It leaves out rsil mismatch and the amplifier's load and output stage. The noise model treats the servo's noise on vbp and on vcasp as uncorrelated.
 
@@ -301,13 +311,13 @@ A plain beta multiplier in the same kit and supply (benches/peer/) shows what th
      - Servo
      - Beta multiplier
    * - gm·R deviation, four corners at both supply and temperature ends
-     - -1.94 to +1.37%
+     - -1.99 to +1.65%
      - -13.08 to +3.45%
    * - The same at six temperatures
-     - -1.94 to +1.37%
+     - -1.99 to +1.65%
      - -13.08 to +3.78%
    * - gm·R mismatch, σ/mean, 30 samples at tt
-     - 1.25%
+     - 1.59%
      - 2.39%
 
 The beta multiplier moves by about 7.5% between the supply ends, because the drain of its wide device follows vdd at L = 0.6 µm, and slow MOS with low rsil pulls it down by another 8%. Its mismatch is one diode and slice against eight in the servo's mean, plus its core.

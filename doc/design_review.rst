@@ -156,7 +156,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - ``make robust`` at the four corners and both temperature ends.
      - Every case relocked, and the slice current came back to within 0.0001% of its settled value. Rerun with the output filter and its timed bypass: every case relocked, within 0.06% of its settled value at the end of each run. A -100 mV step from 1.08 V (to 0.98 V, below the range) moved it by up to 11.8% at ss_1p08V_m40C_rlow, 125 C while it lasted (12.3% with the filter). Rerun on 2026-12-21 with the timer reset (DR-19) and the layout repairs (DR-20 to DR-24): every case relocked, within 0.054% of its settled value at the end of each run, the 1 ms ramp within 0.091% 5 µs after it ended, and the -100 mV step from 1.08 V again moved the current by up to 12.3% at ss_1p08V_m40C_rlow, 125 C while it lasted.
 
-Crossed corners, from ``make crossed`` on the drawn core (each figure is the worst at that corner over 1.08 and 1.32 V, and over both temperature ends where the row asks):
+Crossed corners, from the three ``signoff sim`` runs of ``make crossed`` on the drawn core, rerun on 2026-12-21 after the brown-out detector, the low-leakage filter, the step string's Kelvin taps and the amplifier's drawn fingers were in (the detector's pull-downs XER and XEF were still 1/1 µm in that run, which changes nothing at a steady operating point). Each figure is the worst at that corner over 1.08 and 1.32 V, and over both temperature ends where the row asks:
 
 .. list-table::
    :header-rows: 1
@@ -167,36 +167,44 @@ Crossed corners, from ``make crossed`` on the drawn core (each figure is the wor
      - Least headroom (mV, schematic)
      - Amplifier gain (dB)
      - Start-up leak at 32 µA (nA)
-   * - ff, high rsil, 125 C, 1.08 V
-     - +2.77
-     - 66.1
-     - 18.3
+     - Largest slice error after the ramp (%)
+   * - ff, high rsil, 125 C
+     - +3.39
+     - 65.9
+     - 12.7
      - 62.2
      - 15.3
+     - 0.39
    * - sf, -40 and 125 C
-     - -1.52
-     - 66.3
-     - 23.1
+     - -1.45
+     - 66.1
+     - 23.4
      - 61.9
      - 15.8
+     - 0.31
    * - fs, -40 and 125 C
-     - +1.68
-     - 67.9
-     - 26.5
+     - +1.52
+     - 67.7
+     - 26.7
      - 64.0
      - 8.4
-   * - ff with wcs cmim, 125 C, 1.32 V
-     - +1.74
-     - 69.8
-     - 28.3
+     - 0.30
+   * - ff with wcs cmim, 125 C
+     - +1.60
+     - 69.7
+     - 21.7
      - 64.5
      - 4.0
-   * - ss with bcs cmim, -40 C, 1.08 V
-     - -1.96
-     - 63.9
-     - 20.7
+     - 0.23
+   * - ss with bcs cmim, -40 C
+     - -1.88
+     - 63.7
+     - 20.1
      - 66.5
      - 0.0
+     - 0.37
+
+Before these repairs the same crossings gave +2.77, -1.52, +1.68, +1.74 and -1.96% of gm·R deviation. The ff, high-rsil crossing moved up by 0.6 pp, because at 125 C the leakage drop across the old 200 kΩ filter had held the slices 0.9% low. Its worst point is now 125 C at 1.32 V, and its least headroom fell from 18.3 to 12.7 mV, still positive. The start-up leak still misses its 10 nA at the sf and ff, high-rsil crossings at 125 C, which stays open in signoff/pending.
 
 The slow-MOS, low-rsil crossing stays a corner of the project's configuration (ss_1p08V_m40C_rlow). Start-up settled within 1% before the ramp ended at every crossing.
 
@@ -264,7 +272,7 @@ A fourth review ran a power cycle on the extracted core and read the drawn cells
    * - DR-19
      - The settled block, the supply at 0 for 1 to 300 µs, then a 10 µs ramp back: the timer node det keeps up to 0.72 V when the ramp starts, the filter bypass stays open, and the slices settle up to 19 µs after the ramp.
      - fails start-up after an interruption
-     - XPZ, a pMOS in its own well on det with its gate on the supply, drains det to about |Vtp| while the supply is off. XNC clears the rest early in the ramp until a copy of the first local diode (XNQ) sees the outputs deliver current. Two earlier resets failed (doc/failures.rst).
+     - XPZ, a pMOS in its own well on det with its gate on the supply, drains det to about \|Vtp\| while the supply is off. XNC clears the rest early in the ramp until a copy of the first local diode (XNQ) sees the outputs deliver current. Two earlier resets failed (doc/failures.rst).
      - Project row power_cycle (benches/power_cycle.sp): off for 1, 5, 30 and 300 µs at the four corners and -40 and 125 C, each at its corner's supply, at most 5 µs after the ramp. startup and noise_bias at every corner. ``signoff sim signoff/cgm_bias.toml power_cycle`` on the extracted core.
      - Before: 11 of 32 cases missed (11.6 to 19.2 µs), all after 1 to 30 µs off, and 4 more were still settling 30 µs after the ramp. After: all 32 settle within 0.17 µs. Start-up 0.16 µs or less and noise_bias 14.5 to 18.9 pA/√Hz, unchanged.
    * - DR-20
@@ -406,11 +414,44 @@ A fifth review reran the power-cycle cases on the extracted core, tried supply e
      - Test or run
      - Result so far
    * - DR-34
-     - At tt, 27 C, 1.2 V the supply falls in 0.5 µs to 0.7 V, stays 5 µs and ramps back over 10 µs. The slices settle 11.8 µs after the ramp and are 4.35% off 5 µs after it. det holds 0.73 V when the ramp starts, because XPZ drains it only to the dip level plus |Vtp| and XPQ cannot lift clear below about 0.5 V of supply, so the filters stay in circuit while vbp moves.
+     - At tt, 27 C, 1.2 V the supply falls in 0.5 µs to 0.7 V, stays 5 µs and ramps back over 10 µs. The slices settle 11.8 µs after the ramp and are 4.35% off 5 µs after it. det holds 0.73 V when the ramp starts, because XPZ drains it only to the dip level plus \|Vtp\| and XPQ cannot lift clear below about 0.5 V of supply, so the filters stay in circuit while vbp moves.
      - fails start-up after a brown-out
-     - A window detector compares small copies of the output mirror on vbp (XWA, XWD) and on vbpf (XWB, XWU) through two nMOS mirrors, and empties det through thick-oxide nMOS (XER, XEF) while the two currents differ by more than 5%, a threshold of 4 to 14 mV on the gate line over the corners and mismatch. Closing the bypass removes the difference it senses, so it cannot chatter. The timer capacitor grew from 4 to 6.7 pF, so the filters stay shorted for at least 13 µs after the detector releases, which keeps them shorted through the ramp back. A vcasp window was left out: vcasp reaches the slices only through their cascodes, and every brown-out that moved vcasp moved vbp past the threshold first in the runs below. Three earlier forms failed (doc/failures.rst).
+     - A window detector compares small copies of the output mirror on vbp (XWA, XWD) and on vbpf (XWB, XWU) through two nMOS mirrors, and empties det through thick-oxide nMOS (XER, XEF) while the two currents differ by more than 5%, a threshold of 6 to 9 mV on the gate line at tt over 30 samples. Closing the bypass removes the difference it senses, so it cannot chatter. The timer capacitor grew from 4 to 6.7 pF, so the timer that restarts when the detector releases early in a dip still holds the filters shorted through the ramp back. vcasp has no window of its own, because it reaches the slices only through their cascodes, and a disturbance carried by vcasp alone would show as a miss in the sweep below. Three earlier forms failed (doc/failures.rst).
      - Project rows brown_out and brown_out_error (benches/brown_out.sp): dips to 0.3 and 0.7 V for 5 µs at the four corners and -40 and 125 C, at most 5 µs after the ramp and at most 0.5% error from 1 µs after it. ``make supply-events``: dip levels from 0.1 V to 0.1 V below each corner's supply in 0.1 V steps for 1, 5 and 30 µs, and a drop to 0 V over 100 µs, 254 cases. The detector's trip points over 30 Monte Carlo samples at tt, from a DC sweep of vbpf against vbp. startup, power_cycle, noise_bias, supply_current and psrr at every corner. ``make robust`` and ``make dr1``.
-     - SWEEP_RESULT
+     - The brown_out row is met at every corner and both temperature ends (0.011 µs or less, every case locked), and brown_out_error gives 0.26% or less. ``make supply-events``, 254 cases on the extracted core, before and after (worst settling after the ramp, cases over 5 µs, cases that printed no figure because the slices still drifted at the end of the run):
+
+       .. list-table::
+          :header-rows: 1
+
+          * - Corner, temperature
+            - Before
+            - After
+          * - tt, -40 C
+            - 7.67 µs, 0.5 V for 5 µs, 6 over, 13 no figure
+            - 4.86 µs, 0.8 V for 30 µs, 0 over, 0 no figure
+          * - tt, 125 C
+            - 9.65 µs, 0.7 V for 1 µs, 8 over, 7 no figure
+            - 1.72 µs, 0.9 V for 30 µs, 0 over, 0 no figure
+          * - ss_1p08V_m40C, -40 C
+            - 7.77 µs, 0.5 V for 30 µs, 1 over, 15 no figure
+            - 7.41 µs, 0.8 V for 5 µs, 1 over, 0 no figure
+          * - ss_1p08V_m40C, 125 C
+            - 7.75 µs, 0.3 V for 30 µs, 2 over, 16 no figure
+            - 2.39 µs, 0.9 V for 30 µs, 0 over, 0 no figure
+          * - ff_1p32V_125C, -40 C
+            - 10.54 µs, 0.1 V for 1 µs, 15 over, 1 no figure
+            - 2.58 µs, 0.8 V for 5 µs, 0 over, 0 no figure
+          * - ff_1p32V_125C, 125 C
+            - 9.78 µs, 0.2 V for 1 µs, 12 over, 0 no figure
+            - 1.22 µs, 0.9 V for 30 µs, 0 over, 0 no figure
+          * - ss_1p08V_m40C_rlow, -40 C
+            - 9.17 µs, 0.3 V for 1 µs, 3 over, 16 no figure
+            - 4.03 µs, 0.9 V for 1 µs, 0 over, 0 no figure
+          * - ss_1p08V_m40C_rlow, 125 C
+            - 9.87 µs, 0.6 V for 1 µs, 6 over, 17 no figure
+            - 0 µs, 0 over, 0 no figure
+
+       The one case left over 5 µs and the slower cases near it are dips to 0.8 and 0.9 V at -40 C. There the thick-oxide pull-downs conduct too little below about 0.9 V of supply, and vbp moves less than the threshold once the supply is back, so the filters are only partly shorted (open in signoff/pending). The eight 100 µs falls to 0 V settle at once, before and after. The detector's nearer trip point is 6.1 to 9.1 mV over 30 samples at tt (project row detector_trip, at least 2 mV), and 3.76 mV at the least in 30 samples at ss_1p08V_m40C, -40 C (``signoff sim signoff/cgm_bias.toml detector --corner ss_1p08V_m40C --at temp=-40``), against a leakage drop of at most 0.4 mV. At tt, supply current 0.5281 mA before and 0.5269 mA after, noise_bias 15.7 pA/√Hz before and after (14.5 to 18.9 over the corners before, 14.5 to 18.8 after), psrr 31.8 dB before and 32.8 dB after at tt and 18.5 dB at ss_1p08V_m40C_rlow both times. Start-up 0.16 µs before and 0.33 µs after at ss_1p08V_m40C, 125 C, because the bypass now charges three times the capacitance. The filters open 18 to 28 µs after a 10 µs ramp starts (13 to 18 µs before). ``make robust``: all 24 cases relocked, within 0.043% of the settled current at the end of each run, and the 1 ms ramp within 0.078% 5 µs after it ended. ``make dr1``: one crossing in all eight sweeps (ga from 0.570 to 0.686 V) and recovery into lock from ga at the supply in all eight cases.
    * - DR-35
      - The step string takes Is at its heads through single Via1 and Via2 cuts on 0.3 µm Metal2 and Metal3 lines, and the MA and MB gate buses join those lines 19.3 µm from the ga head and 15.3 to 32.9 µm from the gb head. With the 0.16 µm step links, 56.5 Ω (36 Ω of it in four cuts) sits in the sensed span in series with R_step: gm·R reads 0.27% low (0.48% at 20 Ω a cut), and vc sits 0.10 mV (0.22 mV) above the midpoint of the MA and MB gates.
      - hidden gm·R error
@@ -428,7 +469,58 @@ A fifth review reran the power-cycle cases on the extracted core, tried supply e
      - eats the startup band, gm·R error at hot corners
      - XSP and XSCP have their wells on vbp and vcasp, so no junction on the filtered side carries a voltage. The gate leakage of the output devices cannot be moved, so the mirror gate filter is 75 kΩ of rppd with 36 cmim units (48 pF) in place of 200 kΩ with twelve, for about the same time constant with the output gates. Apart from the output gates and the bypass devices' filtered terminals, only the detector's two 36 µm² gates (XWB, XWU) touch vbpf. The cascode filter keeps 200 kΩ, because vcasp reaches the slices only through the cascodes.
      - Project rows startup_error, power_cycle_error and brown_out_error, at most 0.5% from 1 µs after the ramp to the end of the run, at every corner and both temperature ends. The start-up testbench prints vbpf - vbp at its end (filter_mv). noise_bias at every corner.
-     - LEAK_RESULT
+     - startup_error, power_cycle_error and brown_out_error are met at every corner and both temperature ends, at 0.26% or less (0.90% before at ff_1p32V_125C, 125 C). The start-up testbench at 1.08 V, before (the previous distribution, run with the same testbench) and after:
+
+       .. list-table::
+          :header-rows: 1
+
+          * - Corner, temperature
+            - vbpf - vbp before (mV)
+            - after (mV)
+            - Largest slice error after the ramp, before (%)
+            - after (%)
+          * - tt, -40 C
+            - 0.236
+            - 0.096
+            - 0.29
+            - 0.16
+          * - tt, 125 C
+            - 0.837
+            - 0.152
+            - 0.57
+            - 0.11
+          * - ss_1p08V_m40C, -40 C
+            - 0.115
+            - 0.050
+            - 0.31
+            - 0.15
+          * - ss_1p08V_m40C, 125 C
+            - 0.627
+            - 0.068
+            - 0.47
+            - 0.14
+          * - ff_1p32V_125C, -40 C
+            - 0.492
+            - 0.198
+            - 0.42
+            - 0.18
+          * - ff_1p32V_125C, 125 C
+            - 1.461
+            - 0.411
+            - 0.90
+            - 0.26
+          * - ss_1p08V_m40C_rlow, -40 C
+            - 0.136
+            - 0.056
+            - 0.22
+            - 0.11
+          * - ss_1p08V_m40C_rlow, 125 C
+            - 0.640
+            - 0.077
+            - 0.40
+            - 0.09
+
+       At -40 C the leakage drop accounts for 0.13% or less (at about 0.63% of slice current per mV), so the rest of the error there comes from the settling after the ramp, which was not broken down further. noise_bias is 14.5 to 18.8 pA/√Hz after against 14.5 to 18.9 before. gm·R rose where the leakage drop had held the slices low: the largest deviation from tt went from +1.37% to +1.65% (ff_1p32V_125C, 125 C, 1.08 V), still within ±4%.
 
 Series resistance on the step string's current path (DR-35), by hand with the figures above, Is = 10.7 µA (half of IB in the gm·R run at tt) and R_step = 20.9 kΩ (eight units of the kit's rsil model at 27 C). Figures in parentheses take the LEF's 20 Ω a cut. The span is the part of the path between the MA and MB gates, whose drop the trio sees as its step. Each tap sits over its head's far contact, about 0.1 Ω from the pad's mean, as the sense taps do.
 

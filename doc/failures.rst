@@ -91,12 +91,12 @@ With the supply dropped to 0 for 5 µs and ramped back over 10 µs, the slices s
 - A small copy of XPC against a weak sink did not clear det, because early in a ramp the servo rests with vbp and db near ground and no current flowing, and the copy reads that gate voltage as current.
 - A copy of the first local diode (XNQ) clearing det until real current flows fixed every case at -40 C, but not a 1 µs interruption at 125 C (18.2 µs at ss_1p08V_m40C_rlow). There the outputs already deliver a few µA at 0.4 V of supply, before XNC has any gate drive.
 
-A pMOS in its own well on det (XPZ), with its gate on the supply, now drains det to about |Vtp| while the supply is off, and XNQ with XNC clears the rest at -40 C. Every power-cycle case now settles within 0.17 µs of the ramp's end.
+A pMOS in its own well on det (XPZ), with its gate on the supply, now drains det to about \|Vtp\| while the supply is off, and XNQ with XNC clears the rest at -40 C. Every power-cycle case now settles within 0.17 µs of the ramp's end.
 
 Filters left in circuit by a brown-out
 --------------------------------------
 
-With the supply dropped in 0.5 µs to 0.7 V for 5 µs and ramped back over 10 µs, the slices settled 11.8 µs after the ramp at tt, 27 C. XPZ drains det only to the dip level plus |Vtp|, XPQ cannot lift clear below about 0.5 V of supply, and the output gates keep their charge on the filter capacitors, so the outputs conduct through the dip and XNQ holds clear low. det never fell below the inverter's trip point, and vbp reached the slices through the 4 µs filter. A window detector now compares copies of the output mirror on vbp and on vbpf and empties det while they differ by more than 5%. Three forms of it failed first:
+With the supply dropped in 0.5 µs to 0.7 V for 5 µs and ramped back over 10 µs, the slices settled 11.8 µs after the ramp at tt, 27 C. XPZ drains det only to the dip level plus \|Vtp\|, XPQ cannot lift clear below about 0.5 V of supply, and the output gates keep their charge on the filter capacitors, so the outputs conduct through the dip and XNQ holds clear low. det never fell below the inverter's trip point, and vbp reached the slices through the 4 µs filter. A window detector now compares copies of the output mirror on vbp and on vbpf and empties det while they differ by more than 5%. Three forms of it failed first:
 
 - Its outputs first drove a NOR gate, whose output either broke XNQ's path to clear or drove an inverter and an lv pull-down on det. Both made the DC operating point fail in the loop and noise testbenches at tt, -40 C (gmin and source stepping both failed, and ngspice fell back to a transient operating point with the servo off). The high-gain chain closes a loop through det, the bypass and vbpf while Newton iterates, though not in the solution. The detector's outputs now drive the pull-downs on det directly.
 - Driving det directly from the detector's outputs with 0.15/4 µm lv nMOS held the filters shorted for good at ff, 125 C. The outputs rest at 0.24 V, where such a device carries 0.2 µA there, as much as the timer's charge current. Thick-oxide nMOS of 1/1 µm carry 2 nA at that gate voltage, but they emptied det only to 0.58 V during a 1 µs dip to 0.8 V at tt, 125 C, above the inverter's trip point, and the slices settled 5.7 µs after the ramp. The thick-oxide pull-downs are now 4/1 µm.

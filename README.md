@@ -69,16 +69,16 @@ The figures below come from `make signoff`, run on 2026-12-21. Rows marked "extr
 
 | Row | Limit | At tt, 27 C, 1.2 V | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
-| gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.008 | 3.946 (ss_1p08V_m40C), 4.040 (ff_1p32V_125C) | extracted core | met |
-| gm·R deviation from tt | ±4% | -0.84% to +0.70% at the supply and temperature ends | -1.94% (ss_1p08V_m40C_rlow, -40 C, 1.32 V), +1.37% (ff, 125 C, 1.08 V) | extracted core | met |
-| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.47%, 30 samples | | extracted core | met |
+| gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.011 | 3.947 (ss_1p08V_m40C), 4.055 (ff_1p32V_125C) | extracted core | met |
+| gm·R deviation from tt | ±4% | -0.85% to +0.89% at the supply and temperature ends | -1.99% (ss_1p08V_m40C_rlow, -40 C, 1.32 V), +1.65% (ff, 125 C, 1.08 V) | extracted core | met |
+| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.59%, 30 samples | | extracted core | met |
 | Diode current mismatch, pooled variance | at most 1.0 %² | 0.047 %², 30 samples | | extracted core | met |
-| Loop phase margin, eight slices loaded | at least 55° | 66.9° to 72.1° at the ends | 65.5° (ff, 125 C, 1.32 V) | extracted core | met |
-| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0.01 µs | 0.16 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
-| Supply current less delivered current | at most 0.6 mA | 0.528 mA | | extracted core | met |
-| Model against transistors, gm·R deviation | at most 1 pp | 0.006 pp or less at the ends | 0.039 pp (ff, 125 C, 1.08 V) | model from block runs of the extracted core | met |
-| Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 33.7 pA/√Hz | 40.7 pA/√Hz (ss_1p08V_m40C_rlow) | extracted core | missed |
-| Supply rejection at 10 kHz (stretch) | at least 34 dB | 31.8 dB | 18.5 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
+| Loop phase margin, eight slices loaded | at least 55° | 66.9° to 72.2° at the ends | 65.5° (ff, 125 C, 1.32 V) | extracted core | met |
+| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0 µs | 0.32 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
+| Supply current less delivered current | at most 0.6 mA | 0.527 mA | | extracted core | met |
+| Model against transistors, gm·R deviation | at most 1 pp | 0.004 pp or less at the ends | 0.038 pp (ff_1p32V_125C) | model from block runs of the extracted core | met |
+| Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 33.7 pA/√Hz | 40.6 pA/√Hz (ss_1p08V_m40C_rlow) | extracted core | missed |
+| Supply rejection at 10 kHz (stretch) | at least 34 dB | 32.8 dB | 18.5 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
 
 The project adds rows of its own:
 
@@ -86,8 +86,11 @@ The project adds rows of its own:
 |---|---|---|---|
 | Sense level at ss_1p08V_m40C | at most 0.3 V | 0.158 V | extracted core |
 | Highest sense level, every corner and end | at most 0.35 V | 0.297 V (ss_1p08V_m40C_rlow, 125 C, 1.08 V) | extracted core |
-| Start-up after the supply is off for 1, 5, 30 or 300 µs and ramps back over 10 µs (power_cycle), every corner at -40 and 125 C | at most 5 µs | 0.16 µs or less | extracted core |
-| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 5.7e-6 | extracted core |
+| Start-up after the supply is off for 1, 5, 30 or 300 µs and ramps back over 10 µs (power_cycle), every corner at -40 and 125 C | at most 5 µs | 0.31 µs or less | extracted core |
+| Start-up after the supply falls in 0.5 µs to 0.3 or 0.7 V, stays 5 µs and ramps back over 10 µs (brown_out), every corner at -40 and 125 C | at most 5 µs | 0.002 µs or less | extracted core |
+| Largest slice error from 1 µs after the ramp to the end of the run, in the startup, power_cycle and brown_out cases (startup_error, power_cycle_error, brown_out_error) | at most 0.5% | 0.26% or less | extracted core |
+| Disturbance detector's nearer trip point on vbpf - vbp, 30 samples at tt (detector_trip) | at least 2 mV | 6.09 mV | schematic distribution |
+| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 9.3e-6 | extracted core |
 | Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.2 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
 | Error amplifier gain | at least 60 dB | 64.5 to 66.5 dB | extracted amplifier |
 | Error amplifier offset, σ | at most 0.7 mV | 0.40 mV, 30 samples | extracted amplifier |
@@ -95,10 +98,10 @@ The project adds rows of its own:
 | Start-up leak into sb at IB = 32 µA | at most 10 nA | 4.0 nA or less | extracted start-up |
 | Start-up pull from sb at IB = 90 µA | at least 1 µA | 3.9 to 10.5 µA | extracted start-up |
 | Crossings of sa - sb, replica alone, ga from 0 to vdd | exactly 1 | 1 at tt, ss and ff | extracted replica |
-| Model's predicted gm·R at tt (model_gmr) | 3.8 to 4.2 | 4.008 | model from block runs of the extracted core |
-| Bias generator's share of the slice noise at 1 MHz (noise_bias, stretch) | at most 20 pA/√Hz | 15.7 pA/√Hz at tt, 14.5 to 18.9 over the corners | extracted core |
-| gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.94% to +1.37% | extracted core |
-| The same, predicted by the model (model_temperature, stretch) | ±4% | -1.94% to +1.40% | model from block runs of the extracted core |
+| Model's predicted gm·R at tt (model_gmr) | 3.8 to 4.2 | 4.011 | model from block runs of the extracted core |
+| Bias generator's share of the slice noise at 1 MHz (noise_bias, stretch) | at most 20 pA/√Hz | 15.7 pA/√Hz at tt, 14.5 to 18.8 over the corners | extracted core |
+| gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.99% to +1.65% | extracted core |
+| The same, predicted by the model (model_temperature, stretch) | ±4% | -1.99% to +1.69% | model from block runs of the extracted core |
 
 The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
@@ -112,8 +115,8 @@ The model (model/) solves the servo from block runs that the model bench makes a
 
 | Figure at tt | Model | Transistors | Source of the transistor figure |
 |---|---|---|---|
-| gm·R | 4.008 | 4.008 | extracted core |
-| Servo gm·R mismatch, σ/mean | 1.59% (500 draws) | 1.47% (30 samples) | extracted core |
+| gm·R | 4.011 | 4.011 | extracted core |
+| Servo gm·R mismatch, σ/mean | 1.59% (500 draws) | 1.59% (30 samples) | extracted core |
 | Diode current mismatch, pooled variance | 0.052 %² | 0.047 %² | extracted core |
 | Slice current noise at 1 MHz | 33.5 pA/√Hz | 33.7 pA/√Hz | extracted core |
 | Bias generator's share of that noise | 15.6 pA/√Hz | 15.7 pA/√Hz | extracted core |
@@ -124,9 +127,9 @@ A plain beta multiplier in the same kit and supply (benches/peer/), sized once f
 
 | Figure | Servo | Beta multiplier |
 |---|---|---|
-| gm·R deviation, four corners at both supply and temperature ends | -1.94% to +1.37% | -13.08% to +3.45% |
-| gm·R deviation at six temperatures | -1.94% to +1.37% | -13.08% to +3.78% |
-| gm·R mismatch, σ/mean, 30 samples at tt | 1.47% | 2.39% |
+| gm·R deviation, four corners at both supply and temperature ends | -1.99% to +1.65% | -13.08% to +3.45% |
+| gm·R deviation at six temperatures | -1.99% to +1.65% | -13.08% to +3.78% |
+| gm·R mismatch, σ/mean, 30 samples at tt | 1.59% | 2.39% |
 
 All figures in both tables come from `make signoff` on 2026-12-21.
 
