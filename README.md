@@ -91,7 +91,7 @@ The project adds rows of its own:
 | Largest slice error from 1 µs after the ramp to the end of the run, in the startup, power_cycle and brown_out cases (startup_error, power_cycle_error, brown_out_error) | at most 0.5% | 0.26% or less | extracted core |
 | Disturbance detector's nearer trip point on vbpf - vbp, 30 samples at tt (detector_trip) | at least 2 mV | 6.09 mV | schematic distribution |
 | Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 9.3e-6 | extracted core |
-| Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.2 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
+| Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.1 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
 | Error amplifier gain | at least 60 dB | 64.5 to 66.5 dB | extracted amplifier |
 | Error amplifier offset, σ | at most 0.7 mV | 0.40 mV, 30 samples | extracted amplifier |
 | Start-up kick into sb at IB = 0 | at least 0.5 µA | 3.3 to 4.8 µA | extracted start-up (`signoff/servo_core.toml`) |
@@ -178,7 +178,7 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 |---|---|
 | circuits | one subcircuit a file: replica, error_amp, startup, servo_core, distribution, local_diode, cgm_bias |
 | layout | one Magic script a drawn cell, the EXTBlock step and the picture script |
-| benches | ngspice decks, the lock window, the gm·R, model and mismatch command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
+| benches | ngspice decks (the brown-out and detector trip-point testbenches among them), the lock window, the gm·R, model, mismatch and supply-events command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
 | model | the error and noise model: block runs, servo equations, Monte Carlo over the kit's mismatch constants, noise |
 | tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
