@@ -112,7 +112,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - blocks the headroom row
      - XPC and the outputs at L = 1.5 µm, cascodes at L = 0.35 µm and twice the width, XPA 12% wider. Two bias lines, one for the trio loads and the step copy (vcasa) and one for XPC and the outputs (vcasp), each from a diode at about 2.7 times its mains' density.
      - headroom row at every corner and end, on the schematic.
-     - 20.3 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 65 mV. With the amplifier's drawn fingers (DR-36) the least margin is 20.2 mV at the same point. The row includes the bias devices XPJ, XPJC, XNK1 and XNK2. XNK1 was 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V with the sinks at 4/16 µm. At 8/8 µm as two fingers, with XPJ at 4.4/4 µm, it keeps 31.8 mV there.
+     - 20.3 mV least margin (ss_1p08V_m40C, -40 C, 1.08 V), mains and cascodes 20 to 65 mV. With the amplifier's drawn fingers (DR-36) the least margin is 20.2 mV at the same point, and 20.1 mV once the brown-out detector and the low-leakage filter (DR-34, DR-37) are in. The row includes the bias devices XPJ, XPJC, XNK1 and XNK2. XNK1 was 84 mV below V_DSsat at ss_1p08V_m40C_rlow, 125 C, 1.08 V with the sinks at 4/16 µm. At 8/8 µm as two fingers, with XPJ at 4.4/4 µm, it keeps 31.8 mV there.
    * - DR-11
      - Every bench took IB from a probe inside the replica, which extraction renames.
      - every row unmeasured
