@@ -83,11 +83,10 @@ XSCN vcasp en vcaspf vss sg13_lv_nmos w=4u l=0.13u $ a third of the capacitance 
 XSCP vcasp enb vcaspf vcasp sg13_lv_pmos w=8u l=0.13u $ twice XSCN, well on vcasp as XSP's
 
 * bypass timer
-* The timer opens the switches 12.7 to 18 us after a 10 us supply ramp starts,
-* 5 to 8 us after IB enters its window, so the servo has settled at every
-* corner. It needs both the servo current and the supply, because at
-* ff, 125 C IB enters its window at 0.5 V and still overshoots until the supply
-* passes 1 V.
+* The timer opens the switches 18 to 28 us after a 10 us supply ramp starts,
+* well after IB enters its window, so the servo has settled at every corner.
+* It needs both the servo current and the supply, because at ff, 125 C IB
+* enters its window at 0.5 V and still overshoots until the supply passes 1 V.
 XPT charge vss vdd vdd sg13_lv_pmos w=0.6u l=20u $ gate at vss, so the timer current rises with vdd and changes little with temperature
 XPG det vbp charge vdd sg13_lv_pmos w=2u l=0.5u $ conducts only once XPC draws current, so the timer starts with the servo
 XNR det vdd vss vss sg13_lv_nmos w=0.15u l=160u $ 60 to 160 nA, empties det after the supply or the servo current goes away
@@ -116,12 +115,12 @@ XNC det clear vss vss sg13_lv_nmos w=1u l=2u $ long, so its leak at 125 C stays 
 * A brown-out leaves the output gates charged on the filter capacitors while
 * the servo moves vbp, so the filters would stretch the recovery. The detector
 * compares copies of the output mirror on vbp and on vbpf and empties det
-* while their currents differ by more than 5% (about 6 mV on the gate line),
+* while their currents differ by more than 5% (6 to 9 mV on the gate line at tt),
 * which shorts the filters until the servo has settled again.
 * Closing the bypass removes the difference it sees, so it cannot chatter.
 XWA sense_a vbp vdd vdd sg13_lv_pmos w=1.5u l=24u $ long, small copy of XP, 0.1 uA at tt
-XWB sense_b vbpf vdd vdd sg13_lv_pmos w=1.5u l=24u $ matches XWA, a few pA of gate leakage on vbpf
-XWNA sense_a sense_a vss vss sg13_lv_nmos w=1u l=48u $ strong inversion, so its mismatch counts little against the pMOS copies
+XWB sense_b vbpf vdd vdd sg13_lv_pmos w=1.5u l=24u $ matches XWA, about 0.25 nA of gate leakage into vbpf at ff, 125 C
+XWNA sense_a sense_a vss vss sg13_lv_nmos w=1u l=48u $ long, in strong inversion at 0.1 uA
 XWNB sense_b sense_b vss vss sg13_lv_nmos w=1u l=48u $ matches XWNA
 XWU rise vbpf vdd vdd sg13_lv_pmos w=1.43u l=24u $ 1/1.05 of XWB, rise goes high once the vbpf copy carries 5% more
 XWNU rise sense_a vss vss sg13_lv_nmos w=1u l=48u $ mirrors XWA's current
