@@ -418,7 +418,7 @@ A fifth review reran the power-cycle cases on the extracted core, tried supply e
      - fails start-up after a brown-out
      - A window detector compares small copies of the output mirror on vbp (XWA, XWD) and on vbpf (XWB, XWU) through two nMOS mirrors, and empties det through thick-oxide nMOS (XER, XEF) while the two currents differ by more than 5%, a threshold of 6 to 9 mV on the gate line at tt over 30 samples. Closing the bypass removes the difference it senses, so it cannot chatter. The timer capacitor grew from 4 to 6.7 pF, so the timer that restarts when the detector releases early in a dip still holds the filters shorted through the ramp back. vcasp has no window of its own, because it reaches the slices only through their cascodes, and a disturbance carried by vcasp alone would show as a miss in the sweep below. Three earlier forms failed (doc/failures.rst).
      - Project rows brown_out and brown_out_error (benches/brown_out.sp): dips to 0.3 and 0.7 V for 5 µs at the four corners and -40 and 125 C, at most 5 µs after the ramp and at most 0.5% error from 1 µs after it. ``make supply-events``: dip levels from 0.1 V to 0.1 V below each corner's supply in 0.1 V steps for 1, 5 and 30 µs, and a drop to 0 V over 100 µs, 254 cases. The detector's trip points over 30 Monte Carlo samples at tt, from a DC sweep of vbpf against vbp. startup, power_cycle, noise_bias, supply_current and psrr at every corner. ``make robust`` and ``make dr1``.
-     - The brown_out row is met at every corner and both temperature ends (0.011 µs or less, every case locked), and brown_out_error gives 0.26% or less. ``make supply-events``, 254 cases on the extracted core, before and after (worst settling after the ramp, cases over 5 µs, cases that printed no figure because the slices still drifted at the end of the run):
+     - The brown_out row is met at every corner and both temperature ends (0.002 µs or less, every case locked), and brown_out_error gives 0.26% or less. ``make supply-events``, 254 cases on the extracted core, before and after (worst settling after the ramp, cases over 5 µs, cases that printed no figure because the slices still drifted at the end of the run):
 
        .. list-table::
           :header-rows: 1
