@@ -100,7 +100,7 @@ With the supply dropped in 0.5 µs to 0.7 V for 5 µs and ramped back over 10 µ
 
 - Its outputs first drove a NOR gate, whose output either broke XNQ's path to clear or drove an inverter and an lv pull-down on det. Both made the DC operating point fail in the loop and noise testbenches at tt, -40 C (gmin and source stepping both failed, and ngspice fell back to a transient operating point with the servo off). The high-gain chain closes a loop through det, the bypass and vbpf while Newton iterates, though not in the solution. The detector's outputs now drive the pull-downs on det directly.
 - Driving det directly from the detector's outputs with 0.15/4 µm lv nMOS held the filters shorted for good at ff, 125 C. The outputs rest at 0.24 V, where such a device carries 0.2 µA there, as much as the timer's charge current. Thick-oxide nMOS of 1/1 µm carry 2 nA at that gate voltage, but they emptied det only to 0.58 V during a 1 µs dip to 0.8 V at tt, 125 C, above the inverter's trip point, and the slices settled 5.7 µs after the ramp. The thick-oxide pull-downs are now 4/1 µm.
-- With the timer at 4 pF, a 5 µs dip to 0.7 V at ss_1p08V_m40C_rlow, 125 C left the slices 2.9% off at the end of the ramp. The detector released det early in the dip, the timer ran through the dip and the ramp, and the filters opened while vbp was still moving by 4 mV, below the detector's threshold. The timer capacitor is now 6.7 pF, so the filters stay shorted for at least 13 µs after the detector releases.
+- With the timer at 4 pF, a 5 µs dip to 0.7 V at ss_1p08V_m40C_rlow, 125 C left the slices 2.9% off at the end of the ramp. The detector released det early in the dip, the timer ran through the dip and the ramp, and the filters opened while vbp was still moving by 4 mV, below the detector's threshold. The timer capacitor is now 6.7 pF, so a timer that restarts early in a dip still holds the filters shorted through the ramp back in the brown_out cases.
 
 Filter step from leakage on vbpf
 --------------------------------
