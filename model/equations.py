@@ -3,162 +3,136 @@
 from __future__ import annotations
 
 import dataclasses
+from typing import Callable
 
 import numpy as np
-from scipy import interpolate, optimize
+from scipy import optimize
 
-# Units of each trio device
-N_A = 6
-N_C = 6
-N_B = 4
+from model.devices import CurveError, Device
 
-# Lock search about the replica's own lock
-LOCK_SPAN = 0.03
+SOLVE_TOLERANCE = 1e-12
 
 
 class ModelError(ValueError):
     pass
 
 
-@dataclasses.dataclass(frozen=True)
-class Trio:
-    # currents of MA, MC and MB against gate voltage, with a threshold shift
-    # and a relative current factor for each (zero in the nominal model)
-    curve_a: interpolate.CubicSpline
-    curve_c: interpolate.CubicSpline
-    curve_b: interpolate.CubicSpline
-    window_a: tuple[float, float]
-    window_c: tuple[float, float]
-    window_b: tuple[float, float]
-    shift: tuple[float, float, float] = (0.0, 0.0, 0.0)
-    factor: tuple[float, float, float] = (0.0, 0.0, 0.0)
+def root(function: Callable[[float], float], low: float, high: float, what: str) -> float:
+    # Bracketed root, with grid and bracket failures as model errors
+    try:
+        low_value, high_value = function(low), function(high)
+        if low_value * high_value > 0:
+            raise ModelError(f"{what}: no solution between {low:.4g} and {high:.4g}")
+        return optimize.brentq(function, low, high, xtol=SOLVE_TOLERANCE, rtol=1e-13)
+    except CurveError as error:
+        raise ModelError(f"{what}: {error}") from None
 
 
-@dataclasses.dataclass(frozen=True)
-class Lock:
-    ga: float
-    vc: float
-    gb: float
-    step: float
-    ia: float
-    ic: float
-    ib: float
+# Constant-gm law
+
+def step_voltage(step_current: float, step_resistance: float) -> float:
+    # ΔV = Is·R_step
+    return step_current * step_resistance
 
 
-def spline(voltage, current) -> interpolate.CubicSpline:
-    return interpolate.CubicSpline(np.asarray(voltage, float), np.asarray(current, float))
+def sense_voltage(current: float, copy_ratio: float, sense_resistance: float) -> float:
+    # s = ρ·I·R_s for a copy of ratio ρ into a ground-referred string
+    return copy_ratio * current * sense_resistance
 
 
-def trio_from_curves(a, c, b) -> Trio:
-    return Trio(spline(a.voltage, a.current), spline(c.voltage, c.current), spline(b.voltage, b.current),
-                (a.voltage[0], a.voltage[-1]), (c.voltage[0], c.voltage[-1]), (b.voltage[0], b.voltage[-1]))
-
-
-def device_current(curve, window, gate, shift=0.0, factor=0.0) -> float:
-    # I(v) of a trio device, shifted in threshold and scaled in beta
-    voltage = gate - shift
-    if not window[0] <= voltage <= window[1]:
-        raise ModelError(f"gate voltage {voltage:.4f} V is outside the measured {window[0]:.4f} to {window[1]:.4f} V")
-    return float((1.0 + factor) * curve(voltage))
-
-
-def current_a(trio: Trio, ga: float) -> float:
-    return device_current(trio.curve_a, trio.window_a, ga, trio.shift[0], trio.factor[0])
-
-
-def current_c(trio: Trio, vc: float) -> float:
-    return device_current(trio.curve_c, trio.window_c, vc, trio.shift[1], trio.factor[1])
-
-
-def current_b(trio: Trio, gb: float) -> float:
-    return device_current(trio.curve_b, trio.window_b, gb, trio.shift[2], trio.factor[2])
-
-
-def step_voltage(ib: float, step_lambda: float) -> float:
-    # ΔV = Is·R_step = λ·IB, with λ = R_step·Is/IB
-    return step_lambda * ib
-
-
-def step_current_b(trio: Trio, ga: float, step_lambda: float) -> float:
-    # IB = I_MB(ga - λ·IB), solved for IB
-    low_gate = trio.window_b[0] + trio.shift[2] + 1e-9
-    high_gate = trio.window_b[1] + trio.shift[2] - 1e-9
-    low, high = max((ga - high_gate) / step_lambda, 0.0), (ga - low_gate) / step_lambda
-
-    def residual(ib):
-        return ib - current_b(trio, ga - step_voltage(ib, step_lambda))
-
-    if not low < high or residual(low) * residual(high) > 0:
-        raise ModelError(f"no IB for ga = {ga:.4f} V inside the measured MB window")
-    return optimize.brentq(residual, low, high, xtol=1e-15, rtol=1e-12)
-
-
-def sense_difference(ia: float, ib: float, rho_a: float, rho_b: float) -> float:
-    # sa - sb = ρ_A·IA - ρ_B·IB
-    return rho_a * ia - rho_b * ib
-
-
-def amplifier_input(ga: float, ga_reference: float, gain: float, offset: float) -> float:
-    # sb - sa that holds the output at ga: offset plus ga over the gain
-    return offset + (ga - ga_reference) / gain
-
-
-def trio_state(trio: Trio, ga: float, step_lambda: float, kappa: float) -> Lock:
-    ib = step_current_b(trio, ga, step_lambda)
-    step = step_voltage(ib, step_lambda)
-    vc = ga - kappa * step
-    return Lock(ga=ga, vc=vc, gb=ga - step, step=step, ia=current_a(trio, ga), ic=current_c(trio, vc), ib=ib)
-
-
-def lock(trio: Trio, step_lambda: float, kappa: float, rho_a: float, rho_b: float,
-         gain: float, offset: float, ga_reference: float) -> Lock:
-    # Solve ρ_A·IA - ρ_B·IB + offset + (ga - ga0)/A = 0 for ga
-    def residual(ga):
-        state = trio_state(trio, ga, step_lambda, kappa)
-        return sense_difference(state.ia, state.ib, rho_a, rho_b) + amplifier_input(ga, ga_reference, gain, offset)
-
-    low, high = ga_reference - LOCK_SPAN, ga_reference + LOCK_SPAN
-    if residual(low) * residual(high) > 0:
-        raise ModelError("the servo has no lock within 30 mV of the replica's own")
-    ga = optimize.brentq(residual, low, high, xtol=1e-12, rtol=1e-12)
-    return trio_state(trio, ga, step_lambda, kappa)
-
-
-def secant_gm(state: Lock) -> float:
+def secant_gm(ia: float, ib: float, units_a: float, units_b: float, step: float) -> float:
     # gm_sec of one unit = (IA/N_A - IB/N_B)/ΔV
-    return (state.ia / N_A - state.ib / N_B) / state.step
+    return (ia / units_a - ib / units_b) / step
 
 
-def tangent_gm(trio: Trio, vc: float) -> float:
-    # slope of one MC unit at vc
-    return float(trio.curve_c(vc - trio.shift[1], 1) * (1.0 + trio.factor[1])) / N_C
+def density_ratio(ia: float, ib: float, units_a: float, units_b: float) -> float:
+    # r = (IA/N_A)/(IB/N_B)
+    return (ia / units_a) / (ib / units_b)
 
 
-def delivered_current(ic: float, mu: float) -> float:
-    # I_d = μ·Ic
-    return mu * ic
+def ideal_gm(ratio: float, units_b: float, step_share: float, step_resistance: float) -> float:
+    # gm of one unit under square law, (r - 1)·(IB/N_B)/ΔV = (r - 1)/(N_B·γ·R_step)
+    return (ratio - 1.0) / (units_b * step_share * step_resistance)
 
 
-def slice_gm(diode_current, currents, gms) -> float:
-    # gm of the slice against its diode's current, a power law fitted in logs
-    currents, gms = np.asarray(currents, float), np.asarray(gms, float)
-    if np.any(currents <= 0) or np.any(gms <= 0):
-        raise ModelError("slice table has a current or gm that is not positive")
-    span = np.log(diode_current / currents)
-    if span.max() < -0.1 or span.min() > 0.1:
-        raise ModelError(f"diode current {diode_current:.4g} A is far outside the slice table")
-    slope, intercept = np.polyfit(np.log(currents), np.log(gms), 1)
-    return float(np.exp(intercept + slope * np.log(diode_current)))
+# Replica trio
+
+def current_b(device_b: Device, ga: float, drain_b: float, step_share: float, step_resistance: float) -> float:
+    # IB = I_MB(ga - γ·IB·R_step, db), solved for IB
+    def residual(ib):
+        return ib - device_b.current(ga - step_voltage(step_share * ib, step_resistance), drain_b)
+
+    high = (ga - device_b.table.gate[0] - device_b.shift) / (step_share * step_resistance)
+    return root(residual, 0.0, high * (1 - 1e-9), "IB at ga")
 
 
-def gm_exponent(currents, gms) -> float:
-    # d ln gm / d ln I of the slice
-    return float(np.polyfit(np.log(currents), np.log(gms), 1)[0])
+# Loads and copies
+
+def diode_stack(current: float, main: Device, cascode: Device, cascode_gate: float, vdd: float):
+    # Gate of a cascoded pMOS diode (gate on the cascode's drain) carrying
+    # current, and the node between the two devices
+    def between(gate):
+        def excess(node):
+            return main.current(vdd - gate, vdd - node) - current
+
+        if excess(cascode_gate) <= 0:
+            return cascode_gate
+        return root(excess, cascode_gate, vdd, "main device drain")
+
+    def residual(gate):
+        node = between(gate)
+        return cascode.current(node - cascode_gate, node - gate, vdd - node) - current
+
+    gate = root(residual, max(cascode_gate - 0.5, vdd - main.table.gate[-1]), vdd, "diode stack gate")
+    return gate, between(gate)
+
+
+def copy_current(gate: float, main: Device, cascode: Device, cascode_gate: float, vdd: float,
+                 load: Callable[[float], float]) -> float:
+    # Current of a cascoded pMOS copy at V_SG = vdd - gate into a load that
+    # sets its drain at load(current)
+    def residual(node):
+        current = main.current(vdd - gate, vdd - node)
+        return cascode.current(node - cascode_gate, node - load(current), vdd - node) - current
+
+    node = root(residual, cascode_gate, vdd, "copy node")
+    return main.current(vdd - gate, vdd - node)
+
+
+def diode_voltage(device: Device, current: float) -> float:
+    # V_GS of an nMOS diode (gate on drain) at current
+    return root(lambda gate: device.current(gate, gate) - current, 0.0, device.table.gate[-1], "diode voltage")
+
+
+def bias_line(vdd: float, diode: Device, sinks, resistance: float = 0.0, top_sinks=()):
+    # Line below a pMOS diode that the sinks pull down, through a resistor
+    # from the diode when one is given. Each sink is (device, gate).
+    def line_current(top):
+        if resistance == 0.0:
+            return sum(device.current(gate, top) for device, gate in sinks)
+        return root(lambda flow: flow - sum(device.current(gate, top - flow * resistance) for device, gate in sinks),
+                    0.0, top / resistance, "bias line current")
+
+    def residual(top):
+        pulled = sum(device.current(gate, top) for device, gate in top_sinks) + line_current(top)
+        return diode.current(vdd - top, vdd - top) - pulled
+
+    top = root(residual, 1e-3, vdd, "bias line")
+    return top - line_current(top) * resistance
+
+
+# Slice
+
+def slice_gm(device: Device, gate: float, drain: float) -> float:
+    # gm of the slice at its own V_DS
+    return device.gm(gate, drain)
 
 
 def gm_r(gm: float, r_ref: float) -> float:
     return gm * r_ref
 
+
+# Comparison with the transistors
 
 def deviation_pct(value, typical: float):
     if typical == 0:

@@ -12,8 +12,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 SI_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 PARAMETER = re.compile(r"^\.param\s+(sg13g2_lv_[np]mos_\w+_mm)\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
-DEVICE = re.compile(r"^(X\w+)\s+(?:\S+\s+){4}(sg13_lv_[np]mos)\s+(.*)$", re.MULTILINE | re.IGNORECASE)
 SIZE = re.compile(r"\b(w|l)=([\d.]+)([munp]?)", re.IGNORECASE)
+INSTANCE = re.compile(r"^(X\w+)[ \t]+([^$\n]*?)[ \t]+(sg13_[lh]v_[np]mos|rsil|rppd)[ \t]+([^$\n]*)", re.MULTILINE | re.IGNORECASE)
+FINGERS = re.compile(r"\bng=(\d+)", re.IGNORECASE)
 
 
 class KitError(ValueError):
@@ -30,10 +31,38 @@ class Pelgrom:
 
 
 @dataclasses.dataclass(frozen=True)
-class Device:
-    kind: str
+class Instance:
+    # one MOS or resistor line of a circuit file, sizes in m
+    name: str
+    nodes: tuple[str, ...]
+    model: str
     width: float
     length: float
+    fingers: int
+
+    @property
+    def kind(self) -> str:
+        return self.model.rsplit("_", 1)[1]
+
+    @property
+    def finger_width(self) -> float:
+        return self.width / self.fingers
+
+
+def instances(path: str | os.PathLike) -> dict[str, Instance]:
+    # Read every MOS and resistor line of one circuit file
+    text = pathlib.Path(path).read_text()
+    found = {}
+    for name, nodes, model, rest in INSTANCE.findall(text):
+        sizes = {key.lower(): float(number) * SI_SCALE[scale.lower()] for key, number, scale in SIZE.findall(rest)}
+        if set(sizes) != {"w", "l"}:
+            raise KitError(f"{path}: {name} has no w and l")
+        fingers = FINGERS.search(rest)
+        found[name.lower()] = Instance(name.lower(), tuple(nodes.split()), model.lower(), sizes["w"], sizes["l"],
+                                       int(fingers.group(1)) if fingers else 1)
+    if not found:
+        raise KitError(f"{path}: no devices")
+    return found
 
 
 def pelgrom_constants(pdk_root: str | None = None) -> dict[str, Pelgrom]:
@@ -57,26 +86,12 @@ def pelgrom_constants(pdk_root: str | None = None) -> dict[str, Pelgrom]:
     return constants
 
 
-def devices(path: str | os.PathLike) -> dict[str, Device]:
-    # Read the lv MOS instances of one circuit file
-    text = pathlib.Path(path).read_text()
-    found = {}
-    for name, model, rest in DEVICE.findall(text):
-        sizes = {key.lower(): float(number) * SI_SCALE[scale.lower()] for key, number, scale in SIZE.findall(rest)}
-        if set(sizes) != {"w", "l"}:
-            raise KitError(f"{path}: {name} has no w and l")
-        found[name.lower()] = Device(model.lower().rsplit("_", 1)[1], sizes["w"], sizes["l"])
-    if not found:
-        raise KitError(f"{path}: no sg13_lv devices")
-    return found
-
-
-def threshold_sigma(device: Device, constants: dict[str, Pelgrom]) -> float:
+def threshold_sigma(device: Instance, constants: dict[str, Pelgrom]) -> float:
     # σ(ΔVT) of one instance
     return constants[device.kind].threshold / math.sqrt(device.width * device.length)
 
 
-def beta_sigma(device: Device, constants: dict[str, Pelgrom]) -> float:
+def beta_sigma(device: Instance, constants: dict[str, Pelgrom]) -> float:
     # σ(Δβ/β) of one instance, from mobility, width and length draws
     kit = constants[device.kind]
     return math.sqrt((kit.mobility / math.sqrt(device.width * device.length)) ** 2

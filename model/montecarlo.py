@@ -1,4 +1,4 @@
-# Mismatch by Monte Carlo over the block sensitivities
+# Mismatch by Monte Carlo over the device sensitivities
 
 from __future__ import annotations
 
@@ -8,10 +8,25 @@ import numpy as np
 
 from model import equations as eq
 from model import kit, servo
-from model.blocks import Blocks, ROOT, SLICES
+from model.blocks import SLICES
 
 DRAWS = 500
 SEED = 1
+
+# Finite-difference steps for the sensitivities
+SHIFT_STEP = 1e-3
+FACTOR_STEP = 1e-2
+
+# Device groups of the servo, each device with the instances it draws over
+SERVO_GROUPS = {
+    "trio": ["ma", "mc", "mb"],
+    "sense": ["sa", "sac", "sb", "sbc"],
+    "step": ["pi", "pic", "nd", "ns"],
+    "loads": ["pa", "pac", "pb", "pbc", "pcc", "pj", "pjc", "nj", "pk1", "nk1", "nk01", "pk2", "nk2", "nk02"],
+    "distribution": ["pc"],
+}
+OUTPUT_GROUPS = {"distribution": ["out", "out_cascode"], "slices": ["diode", "slice"]}
+AMPLIFIER_PAIR = ([f"xin_pos{k}" for k in range(1, 5)], [f"xin_neg{k}" for k in range(1, 5)])
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,98 +40,89 @@ class Spread:
         return float(100.0 * self.gmr_mean.std(ddof=1) / self.gmr_mean.mean())
 
 
-class Draw:
-    # Threshold and beta draws of the instances of one device group
-    def __init__(self, generator, constants, devices):
-        self.generator, self.constants, self.devices = generator, constants, devices
-
-    def group(self, names, enabled=True):
-        # mean ΔVT and Δβ/β over the unit instances of a group
-        if not enabled:
-            return 0.0, 0.0
-        shifts = [self.generator.normal(0.0, kit.threshold_sigma(self.devices[name], self.constants)) for name in names]
-        factors = [self.generator.normal(0.0, kit.beta_sigma(self.devices[name], self.constants)) for name in names]
-        return float(np.mean(shifts)), float(np.mean(factors))
-
-    def copy_error(self, copy, master, gm_ratio, enabled=True):
-        # ΔI/I of a mirror copy against its master, (gm/I)·(ΔVT_m - ΔVT_c) + Δβ_c - Δβ_m
-        if not enabled:
-            return 0.0
-        shift_copy, factor_copy = self.group([copy])
-        shift_master, factor_master = master
-        return gm_ratio * (shift_master - shift_copy) + factor_copy - factor_master
+@dataclasses.dataclass(frozen=True)
+class Sensitivity:
+    # d ln(gm*R) and d ln(I_d) per volt of threshold shift and per unit of β factor
+    gmr_shift: float
+    gmr_factor: float
+    current_shift: float
+    current_factor: float
 
 
-def geometry() -> dict[str, kit.Device]:
-    found = {}
-    for path in ("circuits/replica.sp", "circuits/distribution.sp", "circuits/local_diode.sp",
-                 "circuits/error_amp.sp"):
-        found.update(kit.devices(ROOT / path))
-    found.update({f"slice_{name}": device for name, device in kit.devices(ROOT / "benches/slice.sp").items()})
-    return found
+def output_point(c: servo.Circuit, state: servo.State):
+    # gm*R and delivered current of one output at a fixed servo state
+    current, voltage = servo.deliver(c, state)
+    return eq.gm_r(eq.slice_gm(c.devices["slice"], voltage, servo.SLICE_DRAIN), c.r_ref), current
 
 
-def sample(blocks: Blocks, draw: Draw, only: str | None = None):
-    # One draw of every group, or of one group alone
-    def on(group):
-        return only is None or only == group
+def servo_point(c: servo.Circuit):
+    prediction = servo.predict(c=c)
+    return prediction.gmr, prediction.diode_current
 
-    nominal = servo.nominal_trio(blocks)
-    a = draw.group([f"xma{k}" for k in range(1, 7)], on("trio"))
-    c = draw.group([f"xmc{k}" for k in range(1, 7)], on("trio"))
-    b = draw.group([f"xmb{k}" for k in range(1, 5)], on("trio"))
-    trio = dataclasses.replace(nominal, shift=(a[0], c[0], b[0]), factor=(a[1], c[1], b[1]))
 
-    # Draw each master once, because XPB feeds both sense B and the step
-    load_a = draw.group(["xpa"], on("sense"))
-    load_b = draw.group(["xpb"], on("sense") or on("step"))
-    step_diode = draw.group(["xnd"], on("step"))
-    master = draw.group(["xpc"], on("distribution"))
+def sensitivity(point, c: servo.Circuit, name: str, base) -> Sensitivity:
+    # Step one device's threshold and β and read both figures again
+    shifted = point(c.drawn(name, shift=SHIFT_STEP))
+    scaled = point(c.drawn(name, factor=FACTOR_STEP))
+    (gmr_shift, current_shift), (gmr_factor, current_factor) = (
+        [np.log(value / reference) / step for value, reference in zip(moved, base)]
+        for moved, step in ((shifted, SHIFT_STEP), (scaled, FACTOR_STEP)))
+    return Sensitivity(gmr_shift, gmr_factor, current_shift, current_factor)
 
-    # sense and step ratios
-    sense_a = draw.copy_error("xsa", load_a, blocks.load_a_gm_ratio, on("sense"))
-    sense_b = draw.copy_error("xsb", load_b, blocks.load_b_gm_ratio, on("sense"))
-    step = (draw.copy_error("xpi", load_b, blocks.load_b_gm_ratio, on("step"))
-            + draw.copy_error("xns", step_diode, blocks.step_mirror_gm_ratio, on("step")))
+
+def instance_sigmas(names, instances, constants):
+    # σ(ΔVT) and σ(Δβ/β) of each instance behind one model device
+    return [(kit.threshold_sigma(instances[name], constants), kit.beta_sigma(instances[name], constants))
+            for name in names]
+
+
+def draw_device(generator, sigmas, draws, count=1):
+    # mean shift and factor over a device's instances, for each draw and copy
+    shift = np.zeros((draws, count))
+    factor = np.zeros((draws, count))
+    for threshold, beta in sigmas:
+        shift += generator.normal(0.0, threshold, (draws, count))
+        factor += generator.normal(0.0, beta, (draws, count))
+    return shift / len(sigmas), factor / len(sigmas)
+
+
+def run(c: servo.Circuit, instances, draws: int = DRAWS, seed: int = SEED) -> Spread:
+    constants = kit.pelgrom_constants()
+    generator = np.random.default_rng(seed)
+    base_servo = servo_point(c)
+    state = servo.solve(c)
+    base_output = output_point(c, state)
+
+    # Sum each group's part of ln(gm*R) and ln(I_d) for every draw and output
+    parts = {group: np.zeros((draws, SLICES)) for group in (*SERVO_GROUPS, *OUTPUT_GROUPS, "amplifier")}
+    currents = np.zeros((draws, SLICES))
+    for group, names in SERVO_GROUPS.items():
+        for name in names:
+            slope = sensitivity(servo_point, c, name, base_servo)
+            shift, factor = draw_device(generator, instance_sigmas(servo.GROUPS[name], instances, constants), draws)
+            parts[group] += slope.gmr_shift * shift + slope.gmr_factor * factor
+            currents += slope.current_shift * shift + slope.current_factor * factor
+
+    # Draw every output's own devices apart
+    for group, names in OUTPUT_GROUPS.items():
+        for name in names:
+            slope = sensitivity(lambda circuit: output_point(circuit, state), c, name, base_output)
+            shift, factor = draw_device(generator, instance_sigmas(servo.GROUPS[name], instances, constants),
+                                        draws, SLICES)
+            parts[group] += slope.gmr_shift * shift + slope.gmr_factor * factor
+            currents += slope.current_shift * shift + slope.current_factor * factor
 
     # Take the amplifier's offset from its input pair alone
-    positive = draw.group([f"xin_pos{k}" for k in range(1, 5)], on("amplifier"))[0]
-    negative = draw.group([f"xin_neg{k}" for k in range(1, 5)], on("amplifier"))[0]
+    positive, negative = (instance_sigmas(names, instances, constants) for names in AMPLIFIER_PAIR)
+    offset = draw_device(generator, positive, draws)[0] - draw_device(generator, negative, draws)[0]
+    raised = servo_point(c.drawn("amplifier", offset=SHIFT_STEP))
+    parts["amplifier"] += np.log(raised[0] / base_servo[0]) / SHIFT_STEP * offset
+    currents += np.log(raised[1] / base_servo[1]) / SHIFT_STEP * offset
 
-    prediction = servo.predict(blocks, trio=trio, rho_a=blocks.rho_a * (1 + sense_a),
-                               rho_b=blocks.rho_b * (1 + sense_b), step_lambda=blocks.step_lambda * (1 + step),
-                               offset=blocks.amplifier_offset + positive - negative)
-
-    # carry the master's current to each diode and slice
-    exponent = eq.gm_exponent(blocks.slice_diode_current, blocks.slice_gm)
-    diode_ratio = diode_gm_ratio(blocks)
-    currents, products = [], []
-    for k in range(1, SLICES + 1):
-        current = prediction.diode_current * (1 + draw.copy_error(f"xp{k}", master, blocks.output_gm_ratio,
-                                                                   on("distribution")))
-        diode_shift, diode_factor = draw.group(["xmd"], on("slices"))
-        slice_shift, slice_factor = draw.group(["slice_xm"], on("slices"))
-        slice_error = slice_factor - diode_factor + diode_ratio * (diode_shift - slice_shift)
-        gm = eq.slice_gm(current, blocks.slice_diode_current, blocks.slice_gm)
-        gm *= np.exp(exponent * slice_error + (1 - exponent) * slice_factor)
-        currents.append(current)
-        products.append(eq.gm_r(gm, blocks.r_ref))
-    return float(np.mean(products)), float(np.var(100.0 * (np.array(currents) / np.mean(currents) - 1), ddof=1))
-
-
-def diode_gm_ratio(blocks: Blocks) -> float:
-    # gm/I of the local diode, from its voltage against current
-    return float(np.polyfit(blocks.slice_bias, np.log(blocks.slice_diode_current), 1)[0])
-
-
-def run(blocks: Blocks, draws: int = DRAWS, seed: int = SEED) -> Spread:
-    constants = kit.pelgrom_constants()
-    devices = geometry()
-    results = {}
-    for group in (None, "trio", "sense", "step", "amplifier", "distribution", "slices"):
-        draw = Draw(np.random.default_rng(seed), constants, devices)
-        results[group] = np.array([sample(blocks, draw, group) for _ in range(draws)])
-    whole = results[None]
-    mean = whole[:, 0].mean()
-    groups = {group: float(100.0 * values[:, 0].std(ddof=1) / mean) for group, values in results.items() if group}
-    return Spread(gmr_mean=whole[:, 0], diode_variance_pct2=whole[:, 1], groups=groups)
+    # Each output's gm*R, the mean of the eight, and the diodes' spread
+    total = sum(parts.values())
+    gmr_mean = (base_servo[0] * np.exp(total)).mean(axis=1)
+    delivered = np.exp(currents)
+    variance = (100.0 * (delivered / delivered.mean(axis=1, keepdims=True) - 1)).var(axis=1, ddof=1)
+    groups = {group: float(100.0 * np.exp(part).mean(axis=1).std(ddof=1)) for group, part in parts.items()}
+    return Spread(gmr_mean=gmr_mean, diode_variance_pct2=variance, groups=groups)
