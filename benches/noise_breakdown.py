@@ -19,6 +19,7 @@ CONFIG = pathlib.Path("signoff/cgm_bias.toml")
 BENCH = "noise_breakdown"
 CORNER = "tt"
 BUILD = pathlib.Path("build/noise_breakdown")
+RUNS = BUILD / "runs"
 DOC = pathlib.Path("doc/noise.rst")
 TITLE = "Slice current noise"
 SECTION = "Breakdown by device group"
@@ -27,8 +28,9 @@ PRINTED = re.compile(r"^in_pa\s*=\s*(\S+)\s*$", re.M)
 
 def simulate():
     command = ["signoff", "sim", str(CONFIG), BENCH, "--corner", CORNER, "--samples", "0", "--schematic",
-               "-j", "1", "--out", str(BUILD)]
+               "-j", "1", "--out", str(RUNS)]
     print(f"noise: running {BENCH} at {CORNER} on the schematic", flush=True)
+    # Keep the log outside the output folder, which signoff must find empty or its own
     BUILD.mkdir(parents=True, exist_ok=True)
     with open(BUILD / "sim.log", "w") as log:
         done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
@@ -37,7 +39,7 @@ def simulate():
         raise NoiseError(f"signoff sim exited with {done.returncode}, see {BUILD}/sim.log")
 
     # The deck writes the raw file and prints the total only when locked.
-    run = BUILD / "spec" / BENCH / CORNER
+    run = RUNS / "spec" / BENCH / CORNER
     printed = PRINTED.findall((run / "run.log").read_text())
     if len(printed) != 1:
         raise NoiseError(f"{run}/run.log holds {len(printed)} totals, not one (is the servo locked?)")

@@ -28,6 +28,9 @@ noise v(sense) vsupply lin 1 1meg 1meg 1
 * report only a locked servo
 setplot noise1
 if abs(op1.ga_error) < lock_ga_shift & abs(op1.lock_error - lock_offset) < lock_half_width & op1.ib > lock_ib_min & op1.ib < lock_ib_max
+  * Write text, because the binary reader refuses the names that a noise
+  * summary repeats before they can be dropped
+  set filetype=ascii
   write breakdown.raw
   let in_pa = onoise_spectrum*1e12
   print in_pa
