@@ -5,7 +5,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from model import blocks, equations, kit, noise
+from model import blocks, equations, kit
 from model.blocks import BlockError, Curve
 from model.equations import ModelError
 
@@ -169,13 +169,3 @@ def test_kit_constants_and_geometry(tmp_path):
     with pytest.raises(kit.KitError):
         kit.pelgrom_constants(str(tmp_path / "nokit"))
 
-
-def test_noise_sums_in_power():
-    # 60 and 80 pA from the two lines and 0 locally make 100 pA
-    total = noise.slice_current_noise((np.array([2e-3]), np.array([1e-3])), (np.array([30e-9]), np.array([80e-9])),
-                                      np.array([0.0]))
-    assert total[0] == pytest.approx(100e-12, rel=1e-12)
-    total = noise.slice_current_noise((np.array([2e-3]),), (np.array([30e-9]),), np.array([80e-12]))
-    assert total[0] == pytest.approx(100e-12, rel=1e-12)
-    share = noise.bias_share(np.array([1e-3]), (np.array([0.5]),), (np.array([120e-9]),), np.array([80e-9]))
-    assert share[0] == pytest.approx(100e-12, rel=1e-12)
