@@ -75,9 +75,6 @@ class Component:
     model: str
     parameters: str
 
-    def line(self, name: str, nodes) -> str:
-        return f"{name} {' '.join(nodes)} {self.model} {self.parameters}".rstrip()
-
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SI_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -93,7 +90,7 @@ def components(path: pathlib.Path) -> dict[str, Component]:
         raise BlockError(f"cannot read {path}: {error}") from None
     for line in text.splitlines():
         words = line.split("$", 1)[0].split()
-        if not words or words[0][0].upper() not in "XR" or words[0].startswith("."):
+        if not words or words[0][0].upper() not in "XR":
             continue
         plain = [word for word in words[1:] if "=" not in word]
         parameters = " ".join(word for word in words[1:] if "=" in word)
@@ -353,7 +350,7 @@ def device_values(tag: str, op, admittances: dict, noise_data, frequency: np.nda
         raise BlockError(f"device {tag}: gm {values.gm:.4g} S, gds {values.gds:.4g} S, gs {values.gs:.4g} S, "
                          f"cgg {values.cgg:.4g} F, cdd {values.cdd:.4g} F, css {values.css:.4g} F, not all positive")
     if noise_data is not None:
-        if not np.allclose(frequency_of(noise_data), frequency):
+        if not same_grid(frequency_of(noise_data), frequency):
             raise BlockError(f"device {tag}: its noise run is on another frequency grid")
         if np.any(values.noise <= 0):
             raise BlockError(f"device {tag}: drain current noise is not positive")
@@ -362,6 +359,10 @@ def device_values(tag: str, op, admittances: dict, noise_data, frequency: np.nda
 
 def frequency_of(data) -> np.ndarray:
     return vector(data, "frequency").real
+
+
+def same_grid(first: np.ndarray, second: np.ndarray) -> bool:
+    return first.shape == second.shape and bool(np.allclose(first, second, rtol=1e-9))
 
 
 def resistance(op, tag: str) -> float:
@@ -634,7 +635,7 @@ def simulate(header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path, 
     gate_capacitance = line_capacitance(chain.gate_line, "gate_unit", units, farads, gates)
     cascode_capacitance = line_capacitance(chain.cascode_line, "cascode_unit", units, farads, gates)
 
-    # Settle the core alone with its filter loads, and take its noise on both lines
+    # Settle the core alone, then load its lines and take their noise
     circuit = CORE_CIRCUIT.format(preamble=preamble, root=ROOT, vdd=point.vdd)
     loads = CORE_LOADS.format(gate_conductance=1 / ohms["gate_filter"], gate_capacitance=gate_capacitance,
                               cascode_conductance=1 / ohms["cascode_filter"], cascode_capacitance=cascode_capacitance)
@@ -652,7 +653,7 @@ def simulate(header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path, 
     lines = {}
     for name in ("core", "cascode", "difference"):
         data = read(folder, f"{name}_noise.raw")
-        if not np.allclose(frequency_of(data), frequency):
+        if not same_grid(frequency_of(data), frequency):
             raise BlockError("the core's noise runs and the device runs have different frequency grids")
         lines[name] = vector(data, "onoise_spectrum").real
     cross = (lines["core"] ** 2 + lines["cascode"] ** 2 - lines["difference"] ** 2) / 2
@@ -665,15 +666,11 @@ def simulate(header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path, 
                     slice_resistance=ohms["gate_resistor"], coupling=farads["coupling"],
                     source_resistance=chain.source_resistance, slice=found["slice"])
     terms = slice_terms(frequency, values, lines["core"], lines["cascode"], cross)
-    record = summary(values, frequency, between, core_lines)
-    probe = int(np.argmin(np.abs(np.log(frequency / PROBE_HZ))))
-    record |= {"vbp_noise": lines["core"][probe], "vcasp_noise": lines["cascode"][probe],
-               "coherence": cross[probe] / (lines["core"][probe] * lines["cascode"][probe])}
-    return spectrum(frequency, terms, record)
+    return spectrum(frequency, terms, summary(values, frequency, between, core_lines, lines, cross))
 
 
-def summary(values: Values, frequency, between: float, core_lines: dict) -> dict[str, float]:
-    # Values that the equations used, for the bench and the datasheet
+def summary(values: Values, frequency, between: float, core_lines: dict, lines: dict, cross) -> dict[str, float]:
+    # Values that the equations used at the probe, for the bench and the datasheet
     probe = int(np.argmin(np.abs(np.log(frequency / PROBE_HZ))))
     record = {"r_f": values.gate_resistance, "c_f": values.gate_capacitance, "r_cf": values.cascode_resistance,
               "c_cf": values.cascode_capacitance, "r_w": values.wire_resistance, "c_w": values.wire_capacitance,
@@ -685,5 +682,7 @@ def summary(values: Values, frequency, between: float, core_lines: dict) -> dict
                    f"{name}_cgg": device.cgg, f"{name}_cgs": device.cgs,
                    f"{name}_gamma": float(device.gamma(values.kelvin)[probe])}
     record |= {"cascode_gs": values.cascode.gs, "diode_g": values.diode.diode_conductance,
-               "diode_c": values.diode.diode_capacitance}
+               "diode_c": values.diode.diode_capacitance, "vbp_noise": lines["core"][probe],
+               "vcasp_noise": lines["cascode"][probe],
+               "coherence": cross[probe] / (lines["core"][probe] * lines["cascode"][probe])}
     return record
