@@ -186,7 +186,7 @@ The model (model/) takes its parameters from block simulations at the same corne
 - the error amplifier held at two outputs 20 mV apart by a shifted follower, which gives its gain and its systematic offset at the lock;
 - the distribution feeding the eight local diodes at the lock's vbp and vcasp, which gives the copy ratio μ = I_d/Ic;
 - one local diode fed from a current source with its slice, which gives the slice's gm against the diode current, and the reference resistor;
-- for noise, the servo core closed with the distribution as its load (noise at vbp and vcasp) and the distribution with one slice driven from vbp and vcasp (transfers and the local noise).
+- for noise, the servo core alone (noise at vbp and vcasp) and each device and part between the core and the slice current alone at the operating point, as described under Noise below.
 
 The equations, one function each in model/equations.py, are:
 
@@ -210,8 +210,6 @@ The equations, one function each in model/equations.py, are:
      - gm_s(I_d), a power law fitted to the slice runs
    * - gm·R
      - gm_s·R_ref
-   * - Slice current noise
-     - S_i = Σ \|T_k\|²·S_k + S_local, over the core's lines vbp and vcasp
 
 gm·R then factors as (ρ - 1)/(N_B·γ) · R_ref/R_step · (W_s/W_u)/s · f_slice, where ρ is the density ratio of MA to MB, γ = Is/IB, s the secant gm over MC's tangent gm, and f_slice the slice's gm over eight MC units' tangent gm. Each factor's change from tt, 27 C, 1.2 V, in %, from the prediction bench:
 
@@ -296,7 +294,144 @@ The model's agreement with the transistors on gm·R deviation (row model_agreeme
      - 0.004
      - 0.000
 
-The agreement is close because the block runs hold the trio drains, vbp and vcasp at the replica's own lock, so the model differs from the whole circuit only by the amplifier's finite gain and offset, by the start-up's leak into sb and by the supply's source resistance. The model's Monte Carlo draws each group's threshold and current factor from the kit's own mismatch constants (read from its lv MOS mismatch library) and the device sizes in the schematics, shifts the measured curves and ratios by them and solves the servo again. It leaves out rsil mismatch and the amplifier's load and output stage. The noise model treats the servo's noise on vbp and on vcasp as uncorrelated.
+The agreement is close because the block runs hold the trio drains, vbp and vcasp at the replica's own lock, so the model differs from the whole circuit only by the amplifier's finite gain and offset, by the start-up's leak into sb and by the supply's source resistance. The model's Monte Carlo draws each group's threshold and current factor from the kit's own mismatch constants (read from its lv MOS mismatch library) and the device sizes in the schematics, shifts the measured curves and ratios by them and solves the servo again. It leaves out rsil mismatch and the amplifier's load and output stage.
+
+Noise
+~~~~~
+
+The noise model refers every source between the servo core and slice 1 to the slice's drain current. Only the servo core is simulated with .noise: the core alone, with its extracted cells, settled from a supply ramp. In that run each of vbp and vcasp is loaded by its filter as a noiseless conductance of the measured filter resistance into the filter's capacitance, so the filter resistors' own noise enters through the equations only. The run gives the noise densities at vbp and at vcasp, and the density of vbp - vcasp gives the real part of their cross spectrum. The two lines share their sources (about 0.63 coherent at 1 MHz at tt), so they are not added as independent.
+
+Every other value comes from a run of one device or one kit part at the operating point that the model hands in (vbp, vcasp, the delivered current and the local diode's voltage):
+
+- XP_1, XC_1, the local diode and the slice device, each alone with its terminals held, give gm, gds, the source transconductance gs, the capacitances and γ = S_id/(4kT·gm) from the device's own .noise. The voltage between XP_1 and XC_1 is found first, by feeding the delivered current into XC_1's source through the wire.
+- The two filter resistors, the slice's gate resistor and the wire, each held across 5 mV at its DC voltage, give R at the corner and temperature.
+- One cmim unit of each size and the wire capacitance, driven at 1 MHz, give C.
+
+Unit counts, sizes and connections are read from circuits/distribution.sp, circuits/local_diode.sp, circuits/cgm_bias.sp, benches/slice.sp and benches/load.sp. The equations, one function each in model/noise.py, are (ω = 2πf, all densities per √Hz):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Stage
+     - Function
+     - Equation
+   * - Resistor and device noise
+     - thermal, channel
+     - √(4kTR), √(4kTγ·gm)
+   * - Gate-line filter
+     - rc_filter
+     - H_F = 1/(1 + jωR_F·C_F), with C_F the cmim units and the gates of the eight XP_k and the two detector devices on vbpf. v_vbp and R_F's own noise both reach vbpf through H_F.
+   * - Cascode-line filter
+     - rc_filter, cascode_gate_capacitance
+     - H_CF = 1/(1 + jωR_CF·C_CF), with C_CF the cmim units and C_gg - C_gs·gm_C/(gs_C + gds_P) of each XC_k, because XC_k's source follows its gate
+   * - Output mirror XP_k
+     - node_x_admittance, cascode_pass
+     - i_P = gm_P·v_vbpf + √(4kTγ_P·gm_P), passed to the output as gs_C/(gs_C + y_x), y_x = gds_P + jω(C_dd,P + C_ss,C)
+   * - Cascode XC_k
+     - cascode_degeneration
+     - (gm_C·v_vcaspf + √(4kTγ_C·gm_C))·y_x/(gs_C + y_x)
+   * - Servo core
+     - correlated_sum
+     - √(\|T_P\|²·S_vbp + \|T_C\|²·S_vcasp + 2Re(T_P·T_C*)·Re(S_vbp,vcasp)), with T_P and T_C the transfers from vbp and vcasp to the slice current
+   * - Wire
+     - output_impedance, wire_pass, wire_current
+     - the output current passes as Z_o/(Z_o + R_W), and the wire's own √(4kTR_W) drives 1/(Z_o + R_W), with Z_o = 1/(gds_C·y_x/(gs_C + y_x) + jωC_dd,C)
+   * - Local diode
+     - diode_impedance
+     - Z_D = 1/(gm_D + gds_D + jω(C_D + C_W) + 1/(Z_o + R_W)), fed by the delivered current and by √(4kTγ_D·gm_D)
+   * - Slice gate network
+     - gate_divider, source_coupling
+     - v_gate = v_D·Z_sh/(Z_D + R_G + Z_sh), Z_sh = 1/(jωC_gS + 1/(R_S + 1/(jωC_CC))), for the diode node's voltage v_D and for R_G's own noise. R_S's own noise couples through C_CC.
+   * - Slice
+     - slice_terms
+     - i_S = gm_S·v_gate + √(4kTγ_S·gm_S)
+   * - Shares
+     - spectrum
+     - total, bias generator's share (every term up to and including the local diode) and servo core's share, each as a root sum of squares
+
+Each term at 1 MHz at tt, 27 C, 1.2 V, in pA/√Hz. The model figures come from the model, on the extracted core, at the operating point of its own block runs. The .noise figures come from ``signoff sim signoff/cgm_bias.toml noise noise_bias noise_breakdown --corner tt``, run on 2026-12-21 on the extracted core with the distribution, local diodes and slices from the schematic. The device figures are taken from the noise_breakdown testbench's contributions, and the total and bias generator's share from the noise and noise_bias testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Term
+     - Model
+     - .noise
+   * - Servo core, through vbp and vcasp
+     - 4.32
+     - 4.36 (every device in the core)
+   * - Gate-line filter resistor
+     - 1.77
+     - 1.73 (XRF)
+   * - Cascode-line filter resistor
+     - 0.30
+     - 0.30 (XRCF)
+   * - Output mirror XP_1
+     - 8.86
+     - 8.85 (XP1)
+   * - Output cascode XC_1
+     - 0.22
+     - 0.23 (XC1)
+   * - Wire
+     - 0.001
+     - 0.002 (XW1)
+   * - Local diode
+     - 12.05
+     - 12.08 (XD1)
+   * - Disturbance detector on vbpf
+     - not modelled
+     - 0.61 (XWB, XWU)
+   * - Bias generator's share
+     - 15.67
+     - 15.71 (noise_bias)
+   * - Slice gate resistor
+     - 28.34
+     - 28.44 (XRG of slice 1)
+   * - RF source
+     - 0.09
+     - 0.09 (Rrf1)
+   * - Slice device
+     - 8.86
+     - 8.89 (XM of slice 1)
+   * - Total in the slice current
+     - 33.58
+     - 33.68 (noise)
+
+The two long devices of the disturbance detector reach vbpf by their induced gate noise, and the other seven outputs' devices reach it through the shared filtered lines (below 0.06 pA/√Hz each). The model leaves both out, which costs less than 0.2% of the bias generator's share in power. The model's own operating point delivers 0.6% less current than the whole circuit at tt, which lowers every term after the output mirror by about 0.3%. At the testbench's own operating point the model gives 33.69 pA/√Hz and 15.73 pA/√Hz.
+
+At the other corners, from the same model and ``signoff sim signoff/cgm_bias.toml noise noise_bias --corner ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow`` on the extracted core, run on 2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Total, model
+     - Total, .noise
+     - Bias share, model
+     - Bias share, .noise
+   * - tt
+     - 33.58
+     - 33.68
+     - 15.67
+     - 15.71
+   * - ss_1p08V_m40C
+     - 32.85
+     - 33.01
+     - 14.44
+     - 14.50
+   * - ff_1p32V_125C
+     - 34.58
+     - 34.63
+     - 17.63
+     - 17.65
+   * - ss_1p08V_m40C_rlow
+     - 40.50
+     - 40.64
+     - 18.76
+     - 18.82
 
 Beside a beta multiplier
 ------------------------
