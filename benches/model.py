@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import gmr as whole  # noqa: E402
-from model import blocks, equations, montecarlo, noise, servo  # noqa: E402
-from tools import header  # noqa: E402
+from model import equations, montecarlo, noise, servo  # noqa: E402
+from tools import header, stats  # noqa: E402
 
 # Supply and temperature ends of the specification
 ENDS = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 125.0)]
@@ -31,7 +31,7 @@ def point_name(vdd, temp):
 def evaluate(header_path, netlist_path, folder, vdd, temp):
     # Run the blocks and the whole circuit at one point
     log(f"block runs at {vdd:g} V, {temp:g} C")
-    measured = blocks.simulate(header_path, netlist_path, folder / "blocks", vdd, temp)
+    measured = servo.simulate(header_path, netlist_path, folder / "blocks", vdd, temp)
     prediction = servo.predict(measured)
     log(f"whole circuit at {vdd:g} V, {temp:g} C")
     result = whole.measure(header_path, netlist_path, folder / "whole")
@@ -49,13 +49,16 @@ def predict_point(folder, corner_header, netlist_path):
     # Predict gm*R at the point from block runs alone
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     log(f"block runs at {vdd:g} V, {temp:g} C")
-    measured = blocks.simulate(corner_header, netlist_path, folder / "blocks", vdd, temp)
-    predicted = servo.predict(measured)
+    measured = servo.simulate(corner_header, netlist_path, folder / "blocks", vdd, temp)
+    circuit = servo.circuit(measured)
+    predicted = servo.predict(c=circuit)
+    difference, gain = servo.amplifier_terms(circuit, predicted.lock)
     print(f"gmr = {predicted.gmr:.6g}")
     print(f"idiode_ua = {1e6 * predicted.diode_current:.6g}")
-    print(f"amp_gain_db = {20 * math.log10(measured.amplifier_gain):.6g}")
-    print(f"amp_offset_uv = {1e6 * measured.amplifier_offset:.6g}")
-    terms = servo.error_terms(measured, predicted)
+    print(f"lock_mv = {1e3 * (predicted.lock.sense_a - predicted.lock.sense_b):.6g}")
+    print(f"amp_gain_db = {20 * math.log10(gain):.6g}")
+    print(f"amp_input_uv = {1e6 * difference:.6g}")
+    terms = servo.error_terms(circuit, predicted)
     for name, value in terms.items():
         print(f"{name} = {value:.6g}")
     record = {"vdd": vdd, "temp": temp, "gmr": predicted.gmr, "lock": dataclasses.asdict(predicted.lock),
@@ -68,26 +71,34 @@ def predict_point(folder, corner_header, netlist_path):
         typical_header = folder / "typical_header.spice"
         header.write_typical(corner_header, typical_header)
         log("block runs at the typical point")
-        typical = servo.predict(blocks.simulate(typical_header, netlist_path, folder / "typical", 1.2, 27.0))
+        typical = servo.predict(servo.simulate(typical_header, netlist_path, folder / "typical", 1.2, 27.0))
     record["dev_pct"] = float(equations.deviation_pct(predicted.gmr, typical.gmr))
     print(f"dev_pct = {record['dev_pct']:.6g}")
 
     # Draw the mismatch and predict the noise at the typical point only
     if is_typical(vdd, temp):
-        log(f"{montecarlo.DRAWS} mismatch draws for each device group")
-        spread = montecarlo.run(measured)
+        log(f"{montecarlo.DRAWS} mismatch draws over the device sensitivities")
+        spread = montecarlo.run(circuit, measured.instances)
+        low, high = (100 * value for value in stats.ratio_interval(spread.sigma_over_mean_pct / 100, montecarlo.DRAWS))
         print(f"mc_sigma_pct = {spread.sigma_over_mean_pct:.6g}")
+        print(f"mc_sigma_low_pct = {low:.6g}")
+        print(f"mc_sigma_high_pct = {high:.6g}")
         print(f"mc_idiode_var_pct2 = {spread.diode_variance_pct2.mean():.6g}")
         for group, sigma in spread.groups.items():
             print(f"mc_{group}_pct = {sigma:.6g}")
         log("noise block runs")
-        spectrum = noise.simulate(corner_header, netlist_path, folder / "noise", measured)
+        point = noise.OperatingPoint(vdd=vdd, temp=temp, vbp=predicted.lock.vbp, vcasp=predicted.lock.vcasp,
+                                     diode_current=predicted.diode_current, diode_voltage=predicted.diode_voltage)
+        spectrum = noise.simulate(corner_header, netlist_path, folder / "noise", point)
         print(f"noise_pa = {1e12 * spectrum.at(noise.PROBE_HZ):.6g}")
         print(f"noise_bias_pa = {1e12 * spectrum.at(noise.PROBE_HZ, 'bias_share'):.6g}")
         print(f"noise_servo_pa = {1e12 * spectrum.at(noise.PROBE_HZ, 'servo_share'):.6g}")
+        for name in noise.TERMS:
+            print(f"noise_{name}_pa = {1e12 * spectrum.at(noise.PROBE_HZ, name):.6g}")
         record.update(mc_gmr=spread.gmr_mean.tolist(), mc_groups=spread.groups,
                       noise_hz=spectrum.frequency.tolist(), noise_total=spectrum.total.tolist(),
-                      noise_bias=spectrum.bias_share.tolist(), noise_servo=spectrum.servo_share.tolist())
+                      noise_bias=spectrum.bias_share.tolist(), noise_servo=spectrum.servo_share.tolist(),
+                      noise_terms={name: values.tolist() for name, values in spectrum.terms.items()})
     (folder / "prediction.json").write_text(json.dumps(record, indent=1))
     return 0
 

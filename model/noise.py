@@ -9,7 +9,7 @@ import re
 
 import numpy as np
 
-from model.blocks import PREAMBLE, ROOT, SLICES, BlockError, read, vector
+from model.blocks import ROOT, SLICES, BlockError, read, vector
 from tools.spice import nodesets, run
 
 START_HZ = 1e3
@@ -567,7 +567,7 @@ def line_capacitance(line: Line, prefix: str, units: dict, farads: dict, gates: 
 
 def simulate(header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path, point: OperatingPoint) -> Spectrum:
     folder.mkdir(parents=True, exist_ok=True)
-    preamble = PREAMBLE.format(header=header, netlist=netlist)
+    preamble = f".include {header}\n.include {netlist}\n"
     chain = network()
     grid = dict(points=POINTS_PER_DECADE, start=START_HZ, stop=STOP_HZ)
 

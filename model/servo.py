@@ -6,6 +6,7 @@ import dataclasses
 import re
 
 from model import equations as eq
+from model import blocks as block_runs
 from model.blocks import ROOT, Amplifier, Blocks, geometry
 from model.devices import CurveError, Device
 
@@ -91,6 +92,21 @@ class Prediction:
     diode_voltage: float
     gm_slice: float
     gmr: float
+
+
+def simulate(header, netlist, folder, vdd: float, temp: float) -> Blocks:
+    # Measure the curves of every device the model solves
+    names = [name for group in GROUPS.values() for name in group]
+    return block_runs.simulate(header, netlist, folder, vdd, temp, names)
+
+
+def amplifier_terms(c: Circuit, state: State) -> tuple[float, float]:
+    # The amplifier's input difference at the lock and its gain there
+    load = state.step_current
+    difference = c.amplifier.input_difference(state.sense_b, state.ga, load, strict=True)
+    lower = c.amplifier.input_difference(state.sense_b, state.ga - 0.01, load, strict=True)
+    upper = c.amplifier.input_difference(state.sense_b, state.ga + 0.01, load, strict=True)
+    return difference, 0.02 / (upper - lower)
 
 
 def string_units(blocks: Blocks, prefix: str, start: str, end: str) -> int:
