@@ -28,6 +28,7 @@ TEMPERATURE_ORDER = 3
 SUPPLY_ORDER = 1
 MAX_TEMPERATURE_ORDER = 3
 MAX_SUPPLY_ORDER = 2
+ORDER_WORDS = ("constant", "linear", "quadratic", "cubic")
 
 # Start-up bench timing and levels
 RAMP = 10e-6
@@ -230,7 +231,7 @@ def fit_corner(corner, delivered, quiescent, startup, vsat, slope, noise):
     # Remove turn-on and compliance so the polynomial carries the rest
     chosen = [point for point in delivered if point["corner"] == corner]
     temp = [point["temp"] for point in chosen]
-    vdd = [point["vdd"] for point in chosen]
+    vdd = [point["supply"] for point in chosen]
     inner = [np.mean(point["currents"] / compliance(point["headroom"], vsat, slope)) / turn_on(point["supply"], von, vw)
              for point in chosen]
     id_coefficients = fit_polynomial(temp, vdd, inner)
@@ -258,7 +259,8 @@ def write_library(path, sections):
     for corner, (parameters, id_error, iq_error) in sections.items():
         lines.append("")
         lines.append(f".lib {corner}")
-        lines.append(f"* largest fit residual {id_error:.3f}% on the delivered current, {iq_error:.3f}% on the supply current")
+        lines.append(f"* {ORDER_WORDS[TEMPERATURE_ORDER]} in temperature and {ORDER_WORDS[SUPPLY_ORDER]} in supply, "
+                     f"largest residual {id_error:.3f}% on the delivered current and {iq_error:.3f}% on the supply current")
         names = list(parameters)
         for start in range(0, len(names), 4):
             lines.append(".param " + " ".join(f"{PREFIX}{name}={parameters[name]:.10g}" for name in names[start:start + 4]))
