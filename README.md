@@ -121,6 +121,49 @@ The model (model/) solves the servo from block runs that the model bench makes a
 | Slice current noise at 1 MHz | 33.5 pA/√Hz | 33.7 pA/√Hz | extracted core |
 | Bias generator's share of that noise | 15.6 pA/√Hz | 15.7 pA/√Hz | extracted core |
 
+## Behavioural view
+
+A behavioural view of the bias generator can stand in for the servo core and the distribution in your top-level simulation. It is a Verilog-A model (va/cgm_bias.va) that OpenVAF compiles and ngspice loads as an OSDI device. The subcircuit cgm_bias_view in va/cgm_bias_view.sp has exactly the ports of cgm_bias and holds the model, the same distribution wire loads (Rparasitic of 100 Ω and cparasitic of 0.2 pF on each output) and the eight local diodes, so you can swap it in for cgm_bias in any testbench. The local diodes stay transistors, as do the slices that you connect, so gm·R still comes from a transistor diode driving a transistor slice. The model contains only continuous-time terms.
+
+| Term | Behaviour | Fitted from |
+|---|---|---|
+| Delivered current of each output | I_d(T, V_DD)·s(V_DD)·c(V_DD - V_out), with I_d cubic in temperature and linear in supply | diode currents of the gm·R testbench at -40, -7, 26, 59, 92 and 125 C, both at 1.08 and 1.32 V |
+| Turn-on | s = (1 + tanh((V_DD - V_on)/V_w))/2 | supply at 10% and 50% of the final slice current in the start-up testbench, at -40 and 125 C |
+| Settling | first-order lag of time constant τ on an internal node | time from 50% of the final slice current to within 1% of it, the slower of the two start-up runs |
+| Compliance | c = tanh((V_DD - V_out)/V_sat)·(1 + λ·(V_DD - V_out)) | output 2 swept from ground to the supply at tt (benches/output.sp) |
+| Supply current | I_q(T, V_DD)·s(V_DD) from vdd to vss, in the same polynomial form as I_d | supply testbench, same points as I_d |
+| Noise | white current noise on each output, independent between outputs | .noise of output 1's current at 1 MHz (benches/output.sp) |
+
+The parameter file va/cgm_bias.lib has one section for each corner of the sign-off configuration: tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow. Each section holds `.param` lines that the wrapper passes to the model. The polynomials are fitted from -40 to 125 C and from 1.08 to 1.32 V, and they extrapolate outside that range. No section covers the crossed corners (sf, fs, fast MOS with high rsil).
+
+To use the view, build the model with `make view`, which writes build/va/cgm_bias.osdi, and add these lines to your deck beside the kit's corner libraries:
+
+    .lib va/cgm_bias.lib tt
+    .include circuits/local_diode.sp
+    .include va/cgm_bias_view.sp
+    Xbias vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias_view
+
+Load the model in the deck's `.control` block with `pre_osdi build/va/cgm_bias.osdi`, or list it in the `osdi` key of the configuration's `[spice]` table, as signoff/cgm_bias.toml does. Choose the section that matches the kit's MOS and rsil corner of your run.
+
+The parameter file is delivered with the IP and is not rebuilt by CI. `make view-fit` reruns the transistor testbenches on the extracted core (gm·R and supply at 48 points, start-up and output at the four corners, about 30 minutes on two cores) and writes the file again. You must rerun it after any change to the circuit, because a stale file still reproduces the old gm·R. The largest fit residual is 0.095% on the delivered current and 0.083% on the supply current.
+
+The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py around cgm_bias_view and runs it beside the transistor circuit at the same point. The figures below come from that bench on 2026-12-21, as a command bench beside signoff/cgm_bias.toml, against the extracted core.
+
+| Corner | gm·R, view against transistors | Deviation from tt, view against transistors, at 1.08 and 1.32 V, -40 and 125 C |
+|---|---|---|
+| tt | 4.0121 against 4.0113 (+0.02%) at 27 C, 1.2 V, within 0.015% at the ends | 0.035 pp or less |
+| ss_1p08V_m40C | within 0.016% at the ends | 0.036 pp or less |
+| ff_1p32V_125C | within 0.015% at the ends | 0.035 pp or less |
+| ss_1p08V_m40C_rlow | within 0.017% at the ends | 0.037 pp or less |
+
+The behavioural gm·R bench ran 10.6 to 38.8 times faster than the transistor one at the same points (0.69 to 1.03 s against 9.6 to 30.8 s of wall time, 25 times at tt, 27 C, 1.2 V). Most of the transistor time is the servo settling from the supply ramp, and the slices and diodes keep the rest. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.751 (-15.6%).
+
+The view has these limits:
+- The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot of up to 1.7 times the final current that the transistor circuit shows during the ramp at 125 C.
+- The outputs are identical, so the view carries no mismatch.
+- The noise is white and uncorrelated between outputs, taken at 1 MHz (4.5 to 6.2 pA/√Hz over the corners), so it holds neither the 1/f noise nor the common noise of the servo below the filters' corner frequency.
+- Compliance is fitted at tt alone and applied at every corner.
+
 ## Beside a beta multiplier
 
 A plain beta multiplier in the same kit and supply (benches/peer/), sized once for gm·R = 4.0 at tt and feeding the same local diode and slice, runs beside the servo in stretch rows that gate nothing.
@@ -181,6 +224,7 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 | benches | ngspice decks (the brown-out and detector trip-point testbenches among them), the lock window, the gm·R, model, mismatch and supply-events command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
 | model | the error and noise model: block runs, servo equations, Monte Carlo over the kit's mismatch constants, noise |
 | tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping |
+| va | the behavioural view in Verilog-A, its wrapper subcircuit and its parameter file |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
 | tests | pytest; inputs that the project writes are in tests/cases, planted faults in tests/faults |
 | doc | datasheet and its curves (doc/plots.py), design review table, mismatch and noise breakdowns, design failures, layout picture |
