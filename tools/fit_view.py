@@ -10,7 +10,7 @@ import re
 import sys
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
@@ -34,8 +34,9 @@ ORDER_WORDS = ("constant", "linear", "quadratic", "cubic")
 RAMP = 10e-6
 STEP = 10e-9
 RISE_FROM = 0.1
-SETTLE_FROM = 0.5
+HALF = 0.5
 SETTLE_BAND = 0.01
+TAU_RANGE = (1e-9, 10e-6)
 
 # Start of the compliance sweep in benches/output.sp
 SWEEP_START = 30e-6
@@ -191,11 +192,21 @@ def crossing(time, level, value):
     return time[k - 1] + (value - level[k - 1]) * (time[k] - time[k - 1]) / (level[k] - level[k - 1])
 
 
+def view_settling(vdd, von, vw, tau, end):
+    # last time the view's lagged turn-on is outside the 1% band
+    grid = np.arange(0, end + STEP / 2, STEP)
+    target = turn_on(vdd * np.minimum(grid / RAMP, 1.0), von, vw)
+    decay = math.exp(-STEP / tau)
+    level = signal.lfilter([0.0, 1.0 - decay], [1.0, -decay], target)
+    outside = np.nonzero(np.abs(level / level[-1] - 1) > SETTLE_BAND)[0]
+    return grid[outside[-1] + 1]
+
+
 def fit_startup(folder, corner):
-    # Take turn-on from the rise of the slice current during the ramp
-    # and the lag from its settling into 1%. A first-order lag cannot
-    # follow the overshoot that hot corners show during the ramp, so the
-    # terms match the rise and the settling time instead of the waveform.
+    # Take turn-on from the rise of the slice current during the ramp.
+    # A first-order lag cannot follow the overshoot that hot corners show
+    # during the ramp, so the lag is set to give the view the settling
+    # time of the transistors instead of their waveform.
     cases = []
     for run in runs(folder, "startup"):
         corner_of, vdd, temp = point_of(run, run / "run.sp")
@@ -204,24 +215,34 @@ def fit_startup(folder, corner):
         wave = raw.read(run / "startup.raw")
         time, current = wave["time"].real, wave["slice_ua"].real
         level = current / current[-1]
-        rise = crossing(time, level, SETTLE_FROM)
+        half = crossing(time, level, HALF)
         start = crossing(time, level, RISE_FROM)
         outside = np.nonzero(np.abs(level - 1) > SETTLE_BAND)[0]
         settled = time[outside[-1] + 1]
-        von = vdd * rise / RAMP
+        von = vdd * half / RAMP
         vw = (von - vdd * start / RAMP) / math.atanh(1 - 2 * RISE_FROM)
-        tau = max(settled - rise, STEP) / math.log(SETTLE_FROM / SETTLE_BAND)
-        log(f"start-up at {corner}, {temp:g} C, {vdd:g} V: half current at {1e6 * rise:.2f} us ({von:.3f} V), "
+        log(f"start-up at {corner}, {temp:g} C, {vdd:g} V: half current at {1e6 * half:.2f} us ({von:.3f} V), "
             f"within 1% at {1e6 * settled:.2f} us")
-        cases.append((von, vw, tau))
+        cases.append(dict(vdd=vdd, von=von, vw=vw, settled=settled, end=time[-1]))
     if not cases:
         raise FitError(f"no startup runs at {corner}")
+    von = float(np.mean([case["von"] for case in cases]))
+    vw = float(np.mean([case["vw"] for case in cases]))
 
-    # Average turn-on and keep the slower settling
-    von = float(np.mean([case[0] for case in cases]))
-    vw = float(np.mean([case[1] for case in cases]))
-    tau = max(case[2] for case in cases)
-    log(f"start-up at {corner}: von = {von:.3f} V, vw = {1e3 * vw:.1f} mV, tau = {1e9 * tau:.0f} ns from {len(cases)} runs")
+    # Match each run's settling time and keep the slower lag
+    taus = []
+    for case in cases:
+        def late(tau):
+            return view_settling(case["vdd"], von, vw, tau, case["end"]) - case["settled"]
+        if late(TAU_RANGE[0]) >= 0:
+            taus.append(TAU_RANGE[0])
+        elif late(TAU_RANGE[1]) <= 0:
+            raise FitError(f"start-up at {corner}: the transistors settle later than a lag of {TAU_RANGE[1]:g} s gives")
+        else:
+            taus.append(optimize.brentq(late, *TAU_RANGE, xtol=1e-9))
+    tau = max(taus)
+    log(f"start-up at {corner}: von = {von:.3f} V, vw = {1e3 * vw:.1f} mV, tau = {1e9 * tau:.0f} ns "
+        f"(runs give {', '.join(f'{1e9 * value:.0f}' for value in taus)} ns)")
     return von, vw, tau
 
 
