@@ -129,7 +129,7 @@ A behavioural view of the bias generator can stand in for the servo core and the
 |---|---|---|
 | Delivered current of each output | I_d(T, V_DD)·s(V_DD)·c(V_DD - V_out), with I_d cubic in temperature and linear in supply | diode currents of the gm·R testbench at -40, -7, 26, 59, 92 and 125 C, both at 1.08 and 1.32 V |
 | Turn-on | s = (1 + tanh((V_DD - V_on)/V_w))/2 | supply at 10% and 50% of the final slice current in the start-up testbench, at -40 and 125 C |
-| Settling | first-order lag of time constant τ on an internal node | time from 50% of the final slice current to within 1% of it, the slower of the two start-up runs |
+| Settling | first-order lag of time constant τ on an internal node | the lag that gives the view the transistors' settling time into 1% in the start-up testbench, the slower of its two runs |
 | Compliance | c = tanh((V_DD - V_out)/V_sat)·(1 + λ·(V_DD - V_out)) | output 2 swept from ground to the supply at tt (benches/output.sp) |
 | Supply current | I_q(T, V_DD)·s(V_DD) from vdd to vss, in the same polynomial form as I_d | supply testbench, same points as I_d |
 | Noise | white current noise on each output, independent between outputs | .noise of output 1's current at 1 MHz (benches/output.sp) |
@@ -156,7 +156,7 @@ The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py ar
 | ff_1p32V_125C | within 0.015% at the ends | 0.035 pp or less |
 | ss_1p08V_m40C_rlow | within 0.017% at the ends | 0.037 pp or less |
 
-The behavioural gm·R bench ran 10.6 to 38.8 times faster than the transistor one at the same points (0.69 to 1.03 s against 9.6 to 30.8 s of wall time, 25 times at tt, 27 C, 1.2 V). Most of the transistor time is the servo settling from the supply ramp, and the slices and diodes keep the rest. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.751 (-15.6%).
+The behavioural gm·R bench ran 10.6 to 38.8 times faster than the transistor one at the same points (0.69 to 1.03 s against 9.6 to 30.8 s of wall time, 25 times at tt, 27 C, 1.2 V). Most of the transistor time is the servo settling from the supply ramp, and the slices and diodes keep the rest. At tt, 27 C, 1.2 V the view gives 10.17 nV/√Hz at vbias1 at 1 MHz and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.751 (-15.6%).
 
 The view has these limits:
 - The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot of up to 1.7 times the final current that the transistor circuit shows during the ramp at 125 C.
