@@ -129,6 +129,13 @@ def test_fit_refuses_too_few_points():
         fit_view.fit_polynomial([-40, 125, -40, 125], [1.08, 1.08, 1.32, 1.32], [1, 2, 3, 4], 3, 1)
 
 
+def test_fit_refuses_partial_grid():
+    points = [dict(temp=temp, vdd=vdd) for temp in TEMPS for vdd in SUPPLIES][:-1]
+    print(f"view: {len(points)} of {len(TEMPS) * len(SUPPLIES)} points are refused")
+    with pytest.raises(fit_view.FitError, match="not at"):
+        fit_view.check_grid("tt", "gmr", points)
+
+
 # Missing view files
 
 def test_missing_parameter_file_fails(tmp_path):

@@ -30,6 +30,10 @@ MAX_TEMPERATURE_ORDER = 3
 MAX_SUPPLY_ORDER = 2
 ORDER_WORDS = ("constant", "linear", "quadratic", "cubic")
 
+# Points of the gm*R and supply runs, as make view-fit sets them
+GRID_TEMPS = (-40.0, -7.0, 26.0, 59.0, 92.0, 125.0)
+GRID_SUPPLIES = (1.08, 1.32)
+
 # Start-up bench timing and levels
 RAMP = 10e-6
 STEP = 10e-9
@@ -212,6 +216,8 @@ def fit_startup(folder, corner):
         corner_of, vdd, temp = point_of(run, run / "run.sp")
         if corner_of != corner:
             continue
+        if "settle_us" not in figures(run / "run.log"):
+            raise FitError(f"{run}: the servo did not settle into lock")
         wave = raw.read(run / "startup.raw")
         time, current = wave["time"].real, wave["slice_ua"].real
         level = current / current[-1]
@@ -246,11 +252,19 @@ def fit_startup(folder, corner):
     return von, vw, tau
 
 
+def check_grid(corner, bench, points):
+    found = sorted((point["temp"], point["vdd"]) for point in points)
+    wanted = sorted((temp, vdd) for temp in GRID_TEMPS for vdd in GRID_SUPPLIES)
+    if found != wanted:
+        raise FitError(f"{bench} runs at {corner} are at {found}, not at {wanted}")
+
+
 def fit_corner(corner, delivered, quiescent, startup, vsat, slope, noise):
     von, vw, tau = startup
 
     # Remove turn-on and compliance so the polynomial carries the rest
     chosen = [point for point in delivered if point["corner"] == corner]
+    check_grid(corner, "gmr", chosen)
     temp = [point["temp"] for point in chosen]
     vdd = [point["supply"] for point in chosen]
     inner = [np.mean(point["currents"] / compliance(point["headroom"], vsat, slope)) / turn_on(point["supply"], von, vw)
@@ -261,6 +275,7 @@ def fit_corner(corner, delivered, quiescent, startup, vsat, slope, noise):
 
     # supply current
     points = [point for point in quiescent if point["corner"] == corner]
+    check_grid(corner, "supply", points)
     q_temp = [point["temp"] for point in points]
     q_vdd = [point["vdd"] for point in points]
     q_value = [point["current"] / turn_on(point["vdd"], von, vw) for point in points]
