@@ -156,10 +156,10 @@ The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py ar
 | ff_1p32V_125C | within 0.015% at the ends | 0.035 pp or less |
 | ss_1p08V_m40C_rlow | within 0.017% at the ends | 0.037 pp or less |
 
-The behavioural gm·R bench ran 10.6 to 38.8 times faster than the transistor one at the same points (0.69 to 1.03 s against 9.6 to 30.8 s of wall time, 25 times at tt, 27 C, 1.2 V). Most of the transistor time is the servo settling from the supply ramp, and the slices and diodes keep the rest. At tt, 27 C, 1.2 V the view gives 10.17 nV/√Hz at vbias1 at 1 MHz and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.751 (-15.6%).
+The behavioural gm·R bench ran 10.6 to 38.8 times faster than the transistor one at the same points (0.69 to 1.03 s against 9.6 to 30.8 s of wall time, 25 times at tt, 27 C, 1.2 V). The view bench still simulates the eight slices and their diodes as transistors. At tt, 27 C, 1.2 V the view gives 10.17 nV/√Hz at vbias1 at 1 MHz and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.751 (-15.6%).
 
 The view has these limits:
-- The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot of up to 1.7 times the final current that the transistor circuit shows during the ramp at 125 C.
+- The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot that the transistor circuit shows during the ramp (1.14 to 1.70 times the final slice current, the most at tt, 125 C).
 - The outputs are identical, so the view carries no mismatch.
 - The noise is white and uncorrelated between outputs, taken at 1 MHz (4.5 to 6.2 pA/√Hz over the corners), so it holds neither the 1/f noise nor the common noise of the servo below the filters' corner frequency.
 - Compliance is fitted at tt alone and applied at every corner.
