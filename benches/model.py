@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import gmr as whole  # noqa: E402
+import view  # noqa: E402
 from model import equations, montecarlo, noise, servo  # noqa: E402
 from tools import header, stats  # noqa: E402
 
@@ -28,17 +28,23 @@ def point_name(vdd, temp):
     return f"{vdd:g}V_{temp:g}C"
 
 
-def evaluate(header_path, netlist_path, folder, vdd, temp):
-    # Run the blocks and the whole circuit at one point
+def evaluate(header_path, netlist_path, folder, vdd, temp, corner):
+    # Run the blocks, the whole circuit and its behavioural view at one point
     log(f"block runs at {vdd:g} V, {temp:g} C")
     measured = servo.simulate(header_path, netlist_path, folder / "blocks", vdd, temp)
     prediction = servo.predict(measured)
     log(f"whole circuit at {vdd:g} V, {temp:g} C")
-    result = whole.measure(header_path, netlist_path, folder / "whole")
-    if not whole.locked(result):
-        raise RuntimeError(f"the whole circuit is not locked at {vdd:g} V, {temp:g} C")
-    transistors = sum(result["gmr"]) / len(result["gmr"])
-    return measured, prediction, transistors
+    transistors = view.transistors(header_path, netlist_path, folder / "whole")
+    log(f"behavioural view at {vdd:g} V, {temp:g} C, section {corner}")
+    behaviour = view.measure(header_path, folder / "view", corner)
+    return prediction, transistors, behaviour
+
+
+def speed(transistors, behaviour):
+    # Time the two gm*R runs side by side
+    print(f"transistor_s = {transistors['seconds']:.6g}")
+    print(f"view_s = {behaviour['seconds']:.6g}")
+    print(f"speedup = {transistors['seconds'] / behaviour['seconds']:.6g}")
 
 
 def is_typical(vdd, temp):
@@ -114,31 +120,44 @@ def main(arguments):
         return predict_point(folder, corner_header, netlist_path)
 
     # Evaluate the typical point
+    corner = os.environ["SIGNOFF_CORNER"]
     typical_header = folder / "typical_header.spice"
     header.write_typical(corner_header, typical_header)
-    _, typical, typical_transistors = evaluate(typical_header, netlist_path, folder / "typical", 1.2, 27.0)
+    typical, whole_typical, view_typical = evaluate(typical_header, netlist_path, folder / "typical", 1.2, 27.0,
+                                                    view.TYPICAL_CORNER)
+    transistors_typical, behaviour_typical = view.mean(whole_typical["gmr"]), view.mean(view_typical["gmr"])
     print(f"gmr_typical = {typical.gmr:.6g}")
-    print(f"transistor_gmr_typical = {typical_transistors:.6g}")
+    print(f"transistor_gmr_typical = {transistors_typical:.6g}")
+    print(f"view_gmr_typical = {behaviour_typical:.6g}")
+    print(f"view_gmr_pct = {100 * (behaviour_typical / transistors_typical - 1):.6g}")
+    speed(whole_typical, view_typical)
 
     # Evaluate the corner at each end
-    record = {"typical": {"model": typical.gmr, "transistors": typical_transistors}, "points": []}
+    record = {"typical": {"model": typical.gmr, "transistors": transistors_typical, "view": behaviour_typical},
+              "points": []}
     for vdd, temp in ENDS:
         name = point_name(vdd, temp)
         point_header = folder / f"header_{name}.spice"
         header.write_point(corner_header, point_header, vdd, temp)
-        measured, prediction, transistors = evaluate(point_header, netlist_path, folder / name, vdd, temp)
+        prediction, whole_point, view_point = evaluate(point_header, netlist_path, folder / name, vdd, temp, corner)
+        transistors, behaviour = view.mean(whole_point["gmr"]), view.mean(view_point["gmr"])
         model_pct = float(equations.deviation_pct(prediction.gmr, typical.gmr))
-        transistor_pct = float(equations.deviation_pct(transistors, typical_transistors))
+        transistor_pct = float(equations.deviation_pct(transistors, transistors_typical))
+        view_pct = float(equations.deviation_pct(behaviour, behaviour_typical))
         agree, signed = equations.agreement_pp(model_pct, transistor_pct)
         print(f"agree_pp = {agree:.6g}")
         print(f"model_minus_transistor_pp = {signed:.6g}")
         print(f"model_dev_pct = {model_pct:.6g}")
         print(f"transistor_dev_pct = {transistor_pct:.6g}")
+        print(f"view_dev_pct = {view_pct:.6g}")
+        print(f"view_agree_pp = {equations.agreement_pp(view_pct, transistor_pct)[0]:.6g}")
+        speed(whole_point, view_point)
         log(f"{name}: model {prediction.gmr:.5g} ({model_pct:+.3f}%), transistors {transistors:.5g} "
-            f"({transistor_pct:+.3f}%), difference {signed:+.3f} pp")
+            f"({transistor_pct:+.3f}%), view {behaviour:.5g} ({view_pct:+.3f}%), model less transistors "
+            f"{signed:+.3f} pp")
         record["points"].append({"vdd": vdd, "temp": temp, "model": prediction.gmr, "transistors": transistors,
-                                 "model_pct": model_pct, "transistor_pct": transistor_pct,
-                                 "lock": dataclasses.asdict(prediction.lock)})
+                                 "view": behaviour, "model_pct": model_pct, "transistor_pct": transistor_pct,
+                                 "view_pct": view_pct, "lock": dataclasses.asdict(prediction.lock)})
 
     # Name the end where model and transistors differ most
     differences = [(point_name(point["vdd"], point["temp"]), point["model_pct"] - point["transistor_pct"])
