@@ -67,6 +67,33 @@ def test_pooled_interval_counts_every_member():
     assert high == pytest.approx(100 * 0.05 / 74.222, rel=2e-4)
 
 
+# Ratio of two variances
+
+# F quantiles at 97.5%, from the printed tables
+F_UPPER = {(10, 10): 3.717, (20, 20): 2.464, (30, 30): 2.074, (10, 20): 2.774, (20, 10): 3.419}
+
+
+@pytest.mark.parametrize("degrees", [(10, 10), (20, 20), (30, 30), (10, 20)])
+def test_variance_ratio_interval_lower_tail(degrees):
+    low, _ = stats.variance_ratio_interval(0.5, *degrees)
+    print(f"stats: F{degrees}, lower end {low:.5g}")
+    assert low == pytest.approx(0.5 / F_UPPER[degrees], rel=3e-4)
+
+
+@pytest.mark.parametrize("degrees", [(10, 10), (20, 20), (30, 30), (10, 20)])
+def test_variance_ratio_interval_upper_tail(degrees):
+    # the lower F quantile is the inverse of the upper one with the degrees swapped
+    _, high = stats.variance_ratio_interval(0.5, *degrees)
+    print(f"stats: F{degrees}, upper end {high:.5g}")
+    assert high == pytest.approx(0.5 * F_UPPER[degrees[::-1]], rel=3e-4)
+
+
+@pytest.mark.parametrize("arguments", [(math.nan, 29, 29), (-0.1, 29, 29), (0.5, 0, 29), (0.5, 29, 1.5)])
+def test_variance_ratio_interval_refuses(arguments):
+    with pytest.raises(StatsError):
+        stats.variance_ratio_interval(*arguments)
+
+
 # Refused inputs
 
 @pytest.mark.parametrize("samples", [0, 1, -3, 2.5, True])

@@ -10,7 +10,7 @@ import sys
 from collections.abc import Iterable
 from pathlib import Path
 
-from scipy.stats import chi2
+from scipy.stats import chi2, f
 
 LEVEL = 0.95
 
@@ -80,6 +80,23 @@ def pooled_interval(variance: float, samples: int, members: int, level: float = 
     samples = _whole(samples, 1, "samples")
     members = _whole(members, 2, "members of a sample")
     return variance_interval(variance, samples * (members - 1), level)
+
+
+def variance_ratio_interval(ratio: float, degrees_above: int, degrees_below: int,
+                            level: float = LEVEL) -> tuple[float, float]:
+    ratio = _finite(ratio, "variance ratio")
+    degrees_above = _whole(degrees_above, 1, "degrees of freedom above")
+    degrees_below = _whole(degrees_below, 1, "degrees of freedom below")
+    level = _finite(level, "confidence level")
+    if ratio < 0:
+        raise StatsError(f"variance ratio = {ratio} is negative")
+    if not 0 < level < 1:
+        raise StatsError(f"confidence level = {level} is not between 0 and 1")
+
+    # the ratio of two independent variances over their true ratio is F-distributed
+    tail = (1 - level) / 2
+    return (float(ratio / f.ppf(1 - tail, degrees_above, degrees_below)),
+            float(ratio / f.ppf(tail, degrees_above, degrees_below)))
 
 
 def spread(values: Iterable[float]) -> tuple[float, float]:
