@@ -169,6 +169,23 @@ def test_bad_sample_fails(tmp_path, log):
         stats.read_samples(tmp_path, "gmr_mean")
 
 
+def test_deck_logs_are_read(tmp_path):
+    for seed, value in enumerate(["-7.663043154e-01", "3.1e-01"], start=1):
+        run = tmp_path / f"tt_sample_{seed}"
+        run.mkdir()
+        (run / "run.log").write_text(f"amp_offset: operating point\noffset_mv = {value}\n")
+    reported, silent = stats.read_samples(tmp_path, "offset_mv")
+    assert reported == {1: -0.7663043154, 2: 0.31}
+    assert silent == []
+
+
+def test_missing_log_fails(tmp_path):
+    write_samples(tmp_path, ["gmr_mean = 4.0\n"] * 2)
+    (tmp_path / "tt_sample_2" / "command.log").unlink()
+    with pytest.raises(StatsError, match="tt_sample_2 holds 0"):
+        stats.read_samples(tmp_path, "gmr_mean")
+
+
 def test_gap_in_samples_fails(tmp_path):
     write_samples(tmp_path, ["gmr_mean = 4.0\n"] * 3)
     (tmp_path / "tt_sample_2" / "command.log").unlink()

@@ -110,7 +110,8 @@ def spread(values: Iterable[float]) -> tuple[float, float]:
 
 def read_samples(folder: Path, figure: str) -> tuple[dict[int, float], list[int]]:
     # Return the figure of every sample that printed it once, and the seeds of
-    # those that did not (an unlocked sample prints no gm*R).
+    # those that did not (an unlocked sample prints no gm*R). A command bench
+    # writes command.log and a deck writes run.log.
     runs = {}
     for path in Path(folder).glob("*_sample_*"):
         if match := re.fullmatch(r".*_sample_(\d+)", path.name):
@@ -122,9 +123,10 @@ def read_samples(folder: Path, figure: str) -> tuple[dict[int, float], list[int]
 
     reported, silent = {}, []
     for seed in sorted(runs):
-        log = runs[seed] / "command.log"
-        if not log.is_file():
-            raise StatsError(f"{log} is missing")
+        logs = [runs[seed] / name for name in ("command.log", "run.log") if (runs[seed] / name).is_file()]
+        if len(logs) != 1:
+            raise StatsError(f"{runs[seed]} holds {len(logs)} of command.log and run.log, not one")
+        log = logs[0]
         found = re.findall(rf"(?m)^{re.escape(figure)}\s*=\s*(.*?)\s*$", log.read_text(errors="replace"))
         if len(found) > 1:
             raise StatsError(f"{log} has {len(found)} lines '{figure} = number'")
