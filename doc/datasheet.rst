@@ -59,11 +59,12 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from one of three runs, all made on 2026-12-21:
+Every figure below comes from one of four runs, all made on 2026-12-21:
 
 - Extracted: ``make signoff`` (``signoff run signoff/cgm_bias.toml``). The replica, error amplifier and start-up are simulated from their extracted layout, and the distribution, local diodes and wires from the schematic.
 - Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr power_cycle brown_out --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
 - Model: the model and prediction benches of the same ``make signoff``, from block runs on the extracted core.
+- Sampled: ``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30`` on the extracted core, which repeats the samples of ``make signoff``, the same with ``--samples 90``, and the whole-circuit run of ``make mismatch`` (doc/mismatch.rst), which takes the same 30 seeds on the schematic.
 
 Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS with low rsil). Rows with ends run at 1.08 and 1.32 V and at -40 and 125 C at each corner.
 
@@ -93,14 +94,14 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - -1.99 to +1.65%
    * - Servo gm·R mismatch, σ/mean at tt
      - at most 2% (3σ 6%)
-     - 1.59%, 500 draws
-     - 1.46%, 30 samples
-     - 1.59%, 30 samples
+     - 1.59%, 500 draws (interval not yet computed)
+     - 1.46% (1.16 to 1.96%), 30 samples
+     - 1.59% (1.26 to 2.13%), 30 samples, and 1.57% (1.37 to 1.84%), 90 samples
    * - Diode current mismatch, pooled variance at tt
      - at most 1.0 %²
-     - 0.052 %², 500 draws
-     - 0.050 %², 30 samples
-     - 0.047 %², 30 samples
+     - 0.052 %², 500 draws (interval not yet computed)
+     - 0.050 %² (0.042 to 0.062 %²), 30 samples
+     - 0.047 %² (0.039 to 0.057 %²), 30 samples
    * - Loop phase margin, eight slices loaded
      - at least 55°
      - 

@@ -71,8 +71,8 @@ The figures below come from `make signoff`, run on 2026-12-21. Rows marked "extr
 |---|---|---|---|---|---|
 | gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.011 | 3.947 (ss_1p08V_m40C), 4.055 (ff_1p32V_125C) | extracted core | met |
 | gm·R deviation from tt | ±4% | -0.85% to +0.89% at the supply and temperature ends | -1.99% (ss_1p08V_m40C_rlow, -40 C, 1.32 V), +1.65% (ff, 125 C, 1.08 V) | extracted core | met |
-| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.59%, 30 samples | | extracted core | met |
-| Diode current mismatch, pooled variance | at most 1.0 %² | 0.047 %², 30 samples | | extracted core | met |
+| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.59% (95% interval 1.26 to 2.13%), 30 samples | | extracted core | met |
+| Diode current mismatch, pooled variance | at most 1.0 %² | 0.047 %² (95% interval 0.039 to 0.057 %²), 30 samples | | extracted core | met |
 | Loop phase margin, eight slices loaded | at least 55° | 66.9° to 72.2° at the ends | 65.5° (ff, 125 C, 1.32 V) | extracted core | met |
 | Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0 µs | 0.32 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
 | Supply current less delivered current | at most 0.6 mA | 0.527 mA | | extracted core | met |
@@ -93,7 +93,7 @@ The project adds rows of its own:
 | Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 9.3e-6 | extracted core |
 | Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.1 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
 | Error amplifier gain | at least 60 dB | 64.5 to 66.5 dB | extracted amplifier |
-| Error amplifier offset, σ | at most 0.7 mV | 0.40 mV, 30 samples | extracted amplifier |
+| Error amplifier offset, σ | at most 0.7 mV | 0.40 mV (95% interval 0.32 to 0.54 mV), 30 samples | extracted amplifier |
 | Start-up kick into sb at IB = 0 | at least 0.5 µA | 3.3 to 4.8 µA | extracted start-up (`signoff/servo_core.toml`) |
 | Start-up leak into sb at IB = 32 µA | at most 10 nA | 4.0 nA or less | extracted start-up |
 | Start-up pull from sb at IB = 90 µA | at least 1 µA | 3.9 to 10.5 µA | extracted start-up |
@@ -103,7 +103,11 @@ The project adds rows of its own:
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.99% to +1.65% | extracted core |
 | The same, predicted by the model (model_temperature, stretch) | ±4% | -1.99% to +1.69% | model from block runs of the extracted core |
 
-The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
+The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV over 30 samples, 95% interval 0.32 to 0.54 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
+
+The sampled rows were run again on 2026-12-21 with `signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30` (and `amp_offset` in place of `gmr` for the offset), on the same netlist and seeds as `make signoff`, and gave the same figures. Each interval is the 95% chi-square interval of the variance, at 29 degrees of freedom for σ and σ/mean and at 210 (30 samples of eight diodes) for the pooled variance. The mean's own scatter is left out, because at a σ/mean of 1.6% it is about 0.3% of σ/mean, against 13% for σ itself. `tools/stats.py` computes them from a run's folder, for example `python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean` after `make signoff`.
+
+A 90-sample run of the same testbench on the extracted core (`signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90`, 2026-12-21) gives σ/mean = 1.57% (95% interval 1.37 to 1.84%) and a pooled diode variance of 0.046 %² (0.042 to 0.052 %²). All 90 samples locked and reported gmr_mean. Its first 30 samples are the locked 30, so the two runs are not independent, and the 60 added samples alone give 1.56% (1.32 to 1.90%).
 
 Every row that is not met stands in `signoff/pending` with its best figure and reason, together with the parts that are not built yet.
 
@@ -116,8 +120,8 @@ The model (model/) solves the servo from block runs that the model bench makes a
 | Figure at tt | Model | Transistors | Source of the transistor figure |
 |---|---|---|---|
 | gm·R | 4.011 | 4.011 | extracted core |
-| Servo gm·R mismatch, σ/mean | 1.59% (500 draws) | 1.59% (30 samples) | extracted core |
-| Diode current mismatch, pooled variance | 0.052 %² | 0.047 %² | extracted core |
+| Servo gm·R mismatch, σ/mean | 1.59% (500 draws, interval not yet computed) | 1.59% (95% interval 1.26 to 2.13%), 30 samples, and 1.57% (1.37 to 1.84%), 90 samples | extracted core |
+| Diode current mismatch, pooled variance | 0.052 %² (500 draws, interval not yet computed) | 0.047 %² (95% interval 0.039 to 0.057 %²), 30 samples | extracted core |
 | Slice current noise at 1 MHz | 33.5 pA/√Hz | 33.7 pA/√Hz | extracted core |
 | Bias generator's share of that noise | 15.6 pA/√Hz | 15.7 pA/√Hz | extracted core |
 
@@ -129,9 +133,9 @@ A plain beta multiplier in the same kit and supply (benches/peer/), sized once f
 |---|---|---|
 | gm·R deviation, four corners at both supply and temperature ends | -1.99% to +1.65% | -13.08% to +3.45% |
 | gm·R deviation at six temperatures | -1.99% to +1.65% | -13.08% to +3.78% |
-| gm·R mismatch, σ/mean, 30 samples at tt | 1.59% | 2.39% |
+| gm·R mismatch, σ/mean, 30 samples at tt | 1.59% (95% interval 1.26 to 2.13%) | 2.39% (95% interval 1.90 to 3.21%) |
 
-All figures in both tables come from `make signoff` on 2026-12-21.
+All figures in both tables come from `make signoff` on 2026-12-21. The sampled transistor figures and their intervals come from the `signoff sim` runs named under Results, and the beta multiplier's from `signoff sim signoff/cgm_bias.toml peer --corner tt --samples 30` on the same day. The servo's figures are from the extracted core. The beta multiplier is not drawn, so its figures come from its schematic, with the local diode and slice from theirs.
 
 ## Getting started
 
