@@ -170,9 +170,10 @@ def document(rows, whole, minutes):
         f"{FIGURE} ({100 * stats.LEVEL:.0f}% interval {100 * low:.3g} to {100 * high:.3g}%).",
         "",
         f"That whole-circuit figure is not the one that the {ROW} row judges. The row is judged by ``make signoff`` "
-        "on the extracted replica, error amplifier and start-up, and the README and the datasheet quote it from that "
-        "run. The schematic and the extracted netlist hold different devices, so the same seeds give different "
-        "draws, and the two figures agree only within their intervals.",
+        f"with the same seeds on the extracted replica, error amplifier and start-up, and the README and the "
+        "datasheet quote it from that run. The schematic and the extracted netlist hold different devices, so the "
+        "same seeds give different draws, and the two figures can differ by as much as their intervals allow. Use "
+        "this page for the shares of the groups, and the extracted figure for the row.",
         "",
         "For each group, the run simulates a copy of the circuit under build/mismatch in which mm_ok=0 is set on "
         "every device outside the group. Only the group's own devices then draw mismatch. Each run is an independent "

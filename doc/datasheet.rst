@@ -318,10 +318,12 @@ A plain beta multiplier in the same kit and supply (benches/peer/) shows what th
      - -1.99 to +1.65%
      - -13.08 to +3.78%
    * - gm·R mismatch, σ/mean, 30 samples at tt
-     - 1.59%
-     - 2.39%
+     - 1.59% (1.26 to 2.13%)
+     - 2.39% (1.90 to 3.21%)
 
-The beta multiplier moves by about 7.5% between the supply ends, because the drain of its wide device follows vdd at L = 0.6 µm, and slow MOS with low rsil pulls it down by another 8%. Its mismatch is one diode and slice against eight in the servo's mean, plus its core.
+The beta multiplier is not drawn, so its figures come from its schematic, with the local diode and slice from theirs, in the extracted run and in ``signoff sim signoff/cgm_bias.toml peer --corner tt --samples 30`` on the same day, which gave the same mismatch. The servo's mismatch is the 30-sample run on the extracted core named under Results.
+
+The beta multiplier moves by about 7.5% between the supply ends, because the drain of its wide device follows vdd at L = 0.6 µm, and slow MOS with low rsil pulls it down by another 8%. Its mismatch is one diode and slice against eight in the servo's mean, plus its core. The two intervals overlap, but the ratio of the two variances, 2.3 (95% interval 1.1 to 4.8 from the F distribution), excludes 1, so 30 samples do resolve the difference.
 
 What is not met
 ---------------
