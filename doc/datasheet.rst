@@ -153,7 +153,39 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - 32.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
      - 32.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
 
-The gm·R mismatch of the 30 transistor samples is known to about ±13% (95% interval 1.26 to 2.13% on the extracted core). A 90-sample run of the same bench before the brown-out detector was added, outside CI, gave 1.51% (1.32 to 1.77%), with every sample locked. Adding devices to the netlist changes which draws each seed gives, so today's 30 samples are independent of those. The model's 500 draws give 1.59%, with the trio at 1.29%, the sense copies at 0.55%, the step path at 0.50%, the local diodes and slices at 0.45%, the amplifier's input pair at 0.17% and the distribution master at 0.12%. The group shares of ``make mismatch`` on the schematic (doc/mismatch.rst) are 1.28, 0.58, 0.55, 0.33 and 0.25% for the same groups.
+Every sampled figure is given with its 95% interval in parentheses. The interval is the chi-square interval of the variance over the samples, at 29 degrees of freedom for σ/mean over 30 samples, 89 over 90 samples and 210 for the pooled variance of 30 samples of eight diodes. The mean's own scatter is left out of σ/mean, because at 1.6% its standard error moves σ/mean by about 0.3% of itself, against 13% for σ at 30 samples. You can compute these intervals from a run's folder with tools/stats.py, for example ``python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean`` after ``make signoff``.
+
+All 90 samples of the 90-sample run on the extracted core locked and reported gmr_mean, so no sample is missing from its figure. Its first 30 samples are the locked 30, so the two runs are not independent, and the 60 added samples alone give 1.56% (1.32 to 1.90%). The schematic and the extracted netlist hold different devices, so the same seeds draw differently in the two, and the schematic's 1.46% is not the gmr_mismatch row's figure.
+
+The model's 500 draws give 1.59% for the whole servo. ``make mismatch`` breaks the schematic's figure down by device group in doc/mismatch.rst, 30 samples a group, and the model's groups compare with it as follows (σ/mean in %):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Group
+     - Model, 500 draws
+     - ``make mismatch``, schematic, 30 samples
+   * - Replica trio
+     - 1.29
+     - 1.27 (1.01 to 1.71)
+   * - Sense copies and strings
+     - 0.55
+     - 0.572 (0.456 to 0.769)
+   * - Step-current path
+     - 0.50
+     - 0.546 (0.435 to 0.734)
+   * - Local diodes and slices
+     - 0.45
+     - 0.324 (0.258 to 0.436) for the diodes, 0.266 (0.212 to 0.357) for the slices and bench resistors
+   * - Error amplifier (the model's input pair)
+     - 0.17
+     - 0.25 (0.199 to 0.336)
+   * - Distribution (the model's master)
+     - 0.12
+     - 0.0396 (0.0315 to 0.0532)
+
+The model's figures, its groups here and its 500-draw rows in the results table, are given without an interval until the model's own run computes one.
 
 Curves
 ------
