@@ -105,7 +105,7 @@ The project adds rows of its own:
 
 The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV over 30 samples, 95% interval 0.32 to 0.54 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
-The sampled rows were run again on 2026-12-21 with `signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30` (and `amp_offset` in place of `gmr` for the offset), on the same netlist and seeds as `make signoff`, and gave the same figures. Each interval is the 95% chi-square interval of the variance, at 29 degrees of freedom for σ and σ/mean and at 210 (30 samples of eight diodes) for the pooled variance. The mean's own scatter is left out, because at a σ/mean of 1.6% it is about 0.3% of σ/mean, against 13% for σ itself. `tools/stats.py` computes them from a run's folder, for example `python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean` after `make signoff`.
+The sampled rows were run again on 2026-12-21 with `signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30` (and `amp_offset` in place of `gmr` for the offset), on the same netlist and seeds as `make signoff`, and gave the same figures. Each interval is the 95% chi-square interval of the variance, at 29 degrees of freedom for σ and σ/mean and at 210 (30 samples of eight diodes) for the pooled variance. The mean's own scatter is left out, because at a σ/mean of 1.6% its standard error is about 0.3% of σ/mean, against 13% for σ itself. `tools/stats.py` computes them from a run's folder, for example `python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean` after `make signoff`.
 
 A 90-sample run of the same testbench on the extracted core (`signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90`, 2026-12-21) gives σ/mean = 1.57% (95% interval 1.37 to 1.84%) and a pooled diode variance of 0.046 %² (0.042 to 0.052 %²). All 90 samples locked and reported gmr_mean. Its first 30 samples are the locked 30, so the two runs are not independent, and the 60 added samples alone give 1.56% (1.32 to 1.90%).
 
