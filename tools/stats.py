@@ -10,7 +10,7 @@ import sys
 from collections.abc import Iterable
 from pathlib import Path
 
-from scipy.stats import chi2
+from scipy.stats import chi2, f
 
 LEVEL = 0.95
 
@@ -82,6 +82,23 @@ def pooled_interval(variance: float, samples: int, members: int, level: float = 
     return variance_interval(variance, samples * (members - 1), level)
 
 
+def variance_ratio_interval(ratio: float, degrees_above: int, degrees_below: int,
+                            level: float = LEVEL) -> tuple[float, float]:
+    ratio = _finite(ratio, "variance ratio")
+    degrees_above = _whole(degrees_above, 1, "degrees of freedom above")
+    degrees_below = _whole(degrees_below, 1, "degrees of freedom below")
+    level = _finite(level, "confidence level")
+    if ratio < 0:
+        raise StatsError(f"variance ratio = {ratio} is negative")
+    if not 0 < level < 1:
+        raise StatsError(f"confidence level = {level} is not between 0 and 1")
+
+    # the ratio of two independent variances over their true ratio is F-distributed
+    tail = (1 - level) / 2
+    return (float(ratio / f.ppf(1 - tail, degrees_above, degrees_below)),
+            float(ratio / f.ppf(tail, degrees_above, degrees_below)))
+
+
 def spread(values: Iterable[float]) -> tuple[float, float]:
     numbers = [_finite(value, "sample") for value in values]
     if len(numbers) < 2:
@@ -93,7 +110,8 @@ def spread(values: Iterable[float]) -> tuple[float, float]:
 
 def read_samples(folder: Path, figure: str) -> tuple[dict[int, float], list[int]]:
     # Return the figure of every sample that printed it once, and the seeds of
-    # those that did not (an unlocked sample prints no gm*R).
+    # those that did not (an unlocked sample prints no gm*R). A command bench
+    # writes command.log and a deck writes run.log.
     runs = {}
     for path in Path(folder).glob("*_sample_*"):
         if match := re.fullmatch(r".*_sample_(\d+)", path.name):
@@ -105,9 +123,10 @@ def read_samples(folder: Path, figure: str) -> tuple[dict[int, float], list[int]
 
     reported, silent = {}, []
     for seed in sorted(runs):
-        log = runs[seed] / "command.log"
-        if not log.is_file():
-            raise StatsError(f"{log} is missing")
+        logs = [runs[seed] / name for name in ("command.log", "run.log") if (runs[seed] / name).is_file()]
+        if len(logs) != 1:
+            raise StatsError(f"{runs[seed]} holds {len(logs)} of command.log and run.log, not one")
+        log = logs[0]
         found = re.findall(rf"(?m)^{re.escape(figure)}\s*=\s*(.*?)\s*$", log.read_text(errors="replace"))
         if len(found) > 1:
             raise StatsError(f"{log} has {len(found)} lines '{figure} = number'")
