@@ -211,123 +211,53 @@ The slice current noise above 100 kHz is set by the local diode, the slice's own
 Error and noise model
 ---------------------
 
-The model (model/) takes its parameters from block simulations at the same corner and supply and temperature point, made by the model bench through the sign-off header and netlist, and solves the servo with them. The block runs are:
+The model (model/) predicts gm·R from block runs at the same corner, supply and temperature, which the model bench makes through the sign-off header and netlist. No block run holds the closed servo, the distribution or the slice network. The block runs are:
 
-- the replica alone, with ga swept, to find its own lock and the drain voltages there;
-- the replica with da, db and vbp held at those voltages, each of ga, vc and gb swept by ±40 mV, which gives IA, IC and IB against gate voltage, the sense transresistances ρ_A and ρ_B, and the loads' gm/I;
-- the replica with ga held and the string free, which gives the step ΔV = λ·IB and the tap position of vc;
-- the error amplifier held at two outputs 20 mV apart by a shifted follower, which gives its gain and its systematic offset at the lock;
-- the distribution feeding the eight local diodes at the lock's vbp and vcasp, which gives the copy ratio μ = I_d/Ic;
-- one local diode fed from a current source with its slice, which gives the slice's gm against the diode current, and the reference resistor;
-- for noise, the servo core alone (noise at vbp and vcasp) and each device and part between the core and the slice current alone at the operating point, as described under Noise below.
+- one finger of every device geometry in the replica, the distribution, the local diode and the bench slice, alone, with its drain current and gm swept over \|V_GS\| from 0 to 1.4 V in 5 mV steps and \|V_DS\| from 0 to 1.4 V in 20 mV steps, and for the cascodes, whose wells sit on vdd, also over \|V_BS\| from 0 to 1.4 V in 0.2 V steps;
+- one unit of the step, sense and reference rsil and of the cascode-bias and gate rppd, each at its operating current;
+- the error amplifier alone, closed around a shifted follower, which gives the input difference that holds its output, over input common modes of 0.06 to 0.36 V, outputs 0.05 to 0.85 V above the input and loads of 6 to 18 µA;
+- for noise, the servo core alone and single devices and parts, as described under Noise below.
 
-The equations, one function each in model/equations.py, are:
+Unit and finger counts, string lengths and the wire resistance are read from the circuit files, and a device's current is its finger count times one finger's current, which the kit's models give exactly. The model then solves the circuit with these equations, one function each in model/equations.py and model/servo.py:
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 65
+   :widths: 30 70
 
    * - Quantity
      - Equation
    * - Step
-     - ΔV = λ·IB, with IB = I_MB(ga - ΔV) solved for IB
-   * - Servo condition
-     - ρ_A·IA - ρ_B·IB + V_os + (ga - ga0)/A = 0, solved for ga
+     - ΔV = Is·R_step, with IB = N_B·I_u(ga - ΔV, db) solved for IB
+   * - Lock
+     - ρ_B·IB·R_sb - ρ_A·IA·R_sa = v_in(sb, ga, Is), the amplifier's measured input difference at its output ga, solved for ga
+   * - Copy ratios
+     - ρ_A = I_SA/I_PA, ρ_B = I_SB/I_PB and γ = Is/IB, each from the cascoded pMOS copy and its own load at the same gate
+   * - Trio drains
+     - da, db and vbp from the cascoded pMOS diode loads at IA, IB and Ic
+   * - Cascode bias
+     - vcasa and vcasp where the bias diodes carry the sink mirror's currents
    * - Centre tap
-     - vc = ga - κ·ΔV, Ic = I_MC(vc)
-   * - Secant gm of one unit
-     - gm_sec = (IA/N_A - IB/N_B)/ΔV
+     - vc = ga - Is·R_centre, Ic = N_C·I_u(vc, vbp)
    * - Delivered current
-     - I_d = μ·Ic
+     - I_d through XP_k and XC_k at vbp and vcasp, into the wire and the local diode
    * - Slice gm
-     - gm_s(I_d), a power law fitted to the slice runs
+     - gm_s = N_S·gm_u(V_D, 0.6 V), at the local diode's V_GS and the slice's own drain voltage
    * - gm·R
      - gm_s·R_ref
 
-gm·R then factors as (ρ - 1)/(N_B·γ) · R_ref/R_step · (W_s/W_u)/s · f_slice, where ρ is the density ratio of MA to MB, γ = Is/IB, s the secant gm over MC's tangent gm, and f_slice the slice's gm over eight MC units' tangent gm. Each factor's change from tt, 27 C, 1.2 V, in %, from the prediction bench:
+The lock and the loads are solved in turn until no node moves by more than 0.1 nV. For a square-law device the secant gm of a trio unit equals its tangent gm at vc exactly, and gm·R is then 4·R_ref/R_unit, 3.96 with the 376 µm reference against the 380 µm unit. The model prints each factor of gm·R as (r - 1)/(N_B·γ) · R_ref/R_step · (W_s/W_u)/s · f_slice, where r is the density ratio of MA to MB, γ = Is/IB, s the secant gm over MC's tangent gm, and f_slice the slice's gm over eight MC units' tangent gm. Each factor's change from tt, 27 C, 1.2 V, in %, from the prediction bench:
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 12 12 12 12 10
+FACTOR_TABLE
 
-   * - Point
-     - ρ - 1
-     - 1/γ
-     - R_ref/R_step
-     - 1/s
-     - f_slice
-     - gm·R
-   * - tt, -40 C, 1.32 V
-     - 0.00
-     - -0.33
-     - 0.00
-     - -0.10
-     - -0.43
-     - -0.85
-   * - tt, 125 C, 1.08 V
-     - +0.32
-     - +0.07
-     - 0.00
-     - +0.40
-     - +0.10
-     - +0.89
-   * - ss_1p08V_m40C, -40 C, 1.08 V
-     - +0.17
-     - -1.20
-     - 0.00
-     - +0.15
-     - -0.75
-     - -1.61
-   * - ss_1p08V_m40C_rlow, -40 C, 1.32 V
-     - 0.00
-     - -0.57
-     - 0.00
-     - +0.85
-     - -2.27
-     - -1.99
-   * - ff_1p32V_125C, 125 C, 1.08 V
-     - +0.72
-     - +0.08
-     - 0.00
-     - +0.86
-     - +0.02
-     - +1.69
-
-The slice term is the largest. The slice's drain sits at 0.6 V while MC's drain follows vdd - V_SG, and the distribution's copy ratio moves with the outputs' drain voltage, so f_slice carries the supply and process terms that the ratios do not cancel. The resistor ratio holds to 0.01%. At tt the amplifier's systematic offset (-0.61 mV) raises ρ from 9 to 9.03.
+The slice term is the largest. The slice's drain sits at 0.6 V while MC's drain follows vdd - V_SG, so f_slice carries the supply and process terms that the ratios do not cancel. The resistor ratio holds to 0.01%. At tt the amplifier's systematic offset raises r from 9 to 9.03.
 
 The model's agreement with the transistors on gm·R deviation (row model_agreement, in percentage points, absolute):
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
+AGREEMENT_TABLE
 
-   * - Corner
-     - 1.08 V, -40 C
-     - 1.08 V, 125 C
-     - 1.32 V, -40 C
-     - 1.32 V, 125 C
-   * - tt
-     - 0.003
-     - 0.001
-     - 0.000
-     - 0.004
-   * - ss_1p08V_m40C
-     - 0.009
-     - 0.007
-     - 0.004
-     - 0.000
-   * - ff_1p32V_125C
-     - 0.000
-     - 0.038
-     - 0.004
-     - 0.017
-   * - ss_1p08V_m40C_rlow
-     - 0.014
-     - 0.016
-     - 0.004
-     - 0.000
+The model leaves out the start-up's leak into sb, gate and junction leakage, the supply's 0.5 Ω source resistance and the leakage drop across the gate filter. The largest difference, at ff_1p32V_125C and 125 C, comes from the first two, which grow at 125 C.
 
-The agreement is close because the block runs hold the trio drains, vbp and vcasp at the replica's own lock, so the model differs from the whole circuit only by the amplifier's finite gain and offset, by the start-up's leak into sb and by the supply's source resistance. The model's Monte Carlo draws each group's threshold and current factor from the kit's own mismatch constants (read from its lv MOS mismatch library) and the device sizes in the schematics, shifts the measured curves and ratios by them and solves the servo again. It leaves out rsil mismatch and the amplifier's load and output stage.
+The model's Monte Carlo draws each device's threshold and β factor from the kit's own mismatch constants (read from its lv MOS mismatch library) and the instance sizes in the circuit files, averaged over the instances of a matched device, and takes gm·R and the delivered currents through the first-order sensitivities of the solved circuit. Each sensitivity is one finite difference of 1 mV or 1% on one device, with the servo solved again for a servo device and the servo held for an output's own devices. The output devices are drawn separately for each of the eight outputs. It leaves out rsil mismatch and the amplifier's load and output stage, and it draws 500 samples with seed 1.
 
 Noise
 ~~~~~

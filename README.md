@@ -115,7 +115,7 @@ The datasheet (doc/datasheet.rst) has the curves, the model's error terms and th
 
 ## Error and noise model
 
-The model (model/) solves the servo from block runs that the model bench makes at the same corner and point: the replica's IA, IC and IB against gate voltage with its drains held at the lock, its sense and step ratios, the amplifier's gain and offset, the distribution's copy ratio and the slice's gm against its diode current. It predicts gm·R and its deviation from tt over temperature and supply, the slice-to-slice and servo mismatch by 500 Monte Carlo draws over the kit's own mismatch constants, and the slice current noise spectrum. For the noise, only the servo core is simulated with .noise, alone, for the noise on vbp and vcasp. The filters, output mirrors, wire, local diode and slice gate network carry that noise and their own to the slice current as equations, with gm, γ, R and C from runs of single devices and kit parts at the operating point. At every corner the model's total and bias generator's share are within 0.5% of .noise on the whole circuit (the datasheet, section Error and noise model). The model bench also runs the whole circuit at the same point, and the row model_agreement holds the two deviations within 1 percentage point at every corner and end. The row model_gmr holds the model's predicted gm·R at tt, so that a wrong sense ratio, which moves the model's prediction with the circuit, is caught (tests/faults/sense_ratio.patch).
+The model (model/) predicts gm·R from block runs that the model bench makes at the same corner and point, none of which holds the closed servo, the distribution or the slice network: the drain current and gm of one finger of every device geometry against its gate, drain and (for the cascodes) body voltage, one unit of each rsil and rppd, and the error amplifier alone, closed around a shifted follower over a grid of common mode, output and load. Unit counts, mirror ratios and string lengths are read from the circuit files. The model solves the lock from the constant-gm law with the amplifier's measured input difference, finds the trio drains and cascode lines from the loads, carries Ic through the output mirror into the wire and the local diode, and takes the slice's gm at its own drain voltage. It predicts gm·R and its deviation from tt over temperature and supply, the slice-to-slice and servo mismatch by 500 Monte Carlo draws over the kit's own mismatch constants and the solved circuit's sensitivities, and the slice current noise spectrum. For the noise, only the servo core is simulated with .noise, alone, for the noise on vbp and vcasp. The filters, output mirrors, wire, local diode and slice gate network carry that noise and their own to the slice current as equations, with gm, γ, R and C from runs of single devices and kit parts at the model's operating point. The model bench also runs the whole circuit at the same point, and the row model_agreement holds the two deviations within 1 percentage point at every corner and end. The row model_gmr holds the model's predicted gm·R at tt, so that a wrong sense ratio, which the model reads from the netlist, is caught (tests/faults/sense_ratio.patch).
 
 | Figure at tt | Model | Transistors | Source of the transistor figure |
 |---|---|---|---|
