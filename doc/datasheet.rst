@@ -63,7 +63,7 @@ Every figure below comes from one of four runs, all made on 2026-12-21:
 
 - Extracted: ``make signoff`` (``signoff run signoff/cgm_bias.toml``). The replica, error amplifier and start-up are simulated from their extracted layout, and the distribution, local diodes and wires from the schematic.
 - Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr power_cycle brown_out --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
-- Model: the model and prediction benches of the same ``make signoff``, from block runs on the extracted core.
+- Model: the model and prediction benches of the same ``make signoff``, from device curves, resistor values and the extracted amplifier alone.
 - Sampled: ``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30`` on the extracted core, which repeats the samples of ``make signoff``, the same with ``--samples 90``, and the whole-circuit run of ``make mismatch`` (doc/mismatch.rst), which takes the same 30 seeds on the schematic.
 
 Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS with low rsil). Rows with ends run at 1.08 and 1.32 V and at -40 and 125 C at each corner.
@@ -84,22 +84,22 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - 4.011
    * - gm·R at each corner
      - 3.6 to 4.4
-     - 3.946 to 4.055
+     - 3.948 to 4.061
      - 3.947 to 4.054
      - 3.947 to 4.055
    * - gm·R deviation, every corner and end
      - ±4%
-     - -1.99 to +1.69%
+     - -2.02 to +1.78%
      - -1.99 to +1.65%
      - -1.99 to +1.65%
    * - Servo gm·R mismatch, σ/mean at tt
      - at most 2% (3σ 6%)
-     - 1.59%, 500 draws (interval not yet computed)
+     - 1.49% (1.40 to 1.59%), 500 draws
      - 1.46% (1.16 to 1.96%), 30 samples
      - 1.59% (1.26 to 2.13%), 30 samples, and 1.57% (1.37 to 1.84%), 90 samples
    * - Diode current mismatch, pooled variance at tt
      - at most 1.0 %²
-     - 0.052 %², 500 draws (interval not yet computed)
+     - 0.054 %² (0.051 to 0.056 %²), 500 draws
      - 0.050 %² (0.042 to 0.062 %²), 30 samples
      - 0.047 %² (0.039 to 0.057 %²), 30 samples
    * - Loop phase margin, eight slices loaded
@@ -134,7 +134,7 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - 0.527 mA
    * - Model against transistors, gm·R deviation
      - at most 1 pp
-     - 0.038 pp at ff, 125 C, 1.08 V
+     - 0.128 pp at ff, 125 C, 1.08 V
      - 
      - 
    * - Slice current noise at 1 MHz, tt (stretch)
@@ -157,7 +157,7 @@ Every sampled figure is given with its 95% interval in parentheses. The interval
 
 All 90 samples of the 90-sample run on the extracted core locked and reported gmr_mean, so no sample is missing from its figure. Its first 30 samples are the locked 30, so the two runs are not independent, and the 60 added samples alone give 1.56% (1.32 to 1.90%). The schematic and the extracted netlist hold different devices, so the same seeds draw differently in the two, and the schematic's 1.46% is not the gmr_mismatch row's figure.
 
-The model's 500 draws give 1.59% for the whole servo. ``make mismatch`` breaks the schematic's figure down by device group in doc/mismatch.rst, 30 samples a group, and the model's groups compare with it as follows (σ/mean in %):
+The model's 500 draws give 1.49% (1.40 to 1.59%) for the whole servo. ``make mismatch`` breaks the schematic's figure down by device group in doc/mismatch.rst, 30 samples a group, and the model's groups compare with it as follows (σ/mean in %, 95% intervals in parentheses):
 
 .. list-table::
    :header-rows: 1
@@ -167,25 +167,28 @@ The model's 500 draws give 1.59% for the whole servo. ``make mismatch`` breaks t
      - Model, 500 draws
      - ``make mismatch``, schematic, 30 samples
    * - Replica trio
-     - 1.29
+     - 1.19 (1.12 to 1.27)
      - 1.27 (1.01 to 1.71)
    * - Sense copies and strings
-     - 0.55
+     - 0.48 (0.45 to 0.51)
      - 0.572 (0.456 to 0.769)
    * - Step-current path
-     - 0.50
+     - 0.46 (0.44 to 0.49)
      - 0.546 (0.435 to 0.734)
+   * - Loads and cascode bias
+     - 0.14 (0.13 to 0.15)
+     - 0.197 (0.157 to 0.265)
    * - Local diodes and slices
-     - 0.45
+     - 0.43 (0.41 to 0.46)
      - 0.324 (0.258 to 0.436) for the diodes, 0.266 (0.212 to 0.357) for the slices and bench resistors
    * - Error amplifier (the model's input pair)
-     - 0.17
+     - 0.19 (0.17 to 0.20)
      - 0.25 (0.199 to 0.336)
-   * - Distribution (the model's master)
-     - 0.12
+   * - Distribution (the model's master XPC and the outputs)
+     - 0.12 (0.11 to 0.13)
      - 0.0396 (0.0315 to 0.0532)
 
-The model's figures, its groups here and its 500-draw rows in the results table, are given without an interval until the model's own run computes one.
+The model's figures come from the prediction bench of the same ``make signoff``. The model's draws are first order in each device's threshold and β, and the model leaves out rsil mismatch and the amplifier's load and output stage, which the transistor samples hold.
 
 Curves
 ------
@@ -247,13 +250,88 @@ Unit and finger counts, string lengths and the wire resistance are read from the
 
 The lock and the loads are solved in turn until no node moves by more than 0.1 nV. For a square-law device the secant gm of a trio unit equals its tangent gm at vc exactly, and gm·R is then 4·R_ref/R_unit, 3.96 with the 376 µm reference against the 380 µm unit. The model prints each factor of gm·R as (r - 1)/(N_B·γ) · R_ref/R_step · (W_s/W_u)/s · f_slice, where r is the density ratio of MA to MB, γ = Is/IB, s the secant gm over MC's tangent gm, and f_slice the slice's gm over eight MC units' tangent gm. Each factor's change from tt, 27 C, 1.2 V, in %, from the prediction bench:
 
-FACTOR_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 10
+
+   * - Point
+     - r - 1
+     - 1/γ
+     - R_ref/R_step
+     - 1/s
+     - f_slice
+     - gm·R
+   * - tt, -40 C, 1.32 V
+     - +0.01
+     - -0.33
+     - 0.00
+     - -0.10
+     - -0.43
+     - -0.86
+   * - tt, 125 C, 1.08 V
+     - -0.05
+     - +0.45
+     - 0.00
+     - +0.40
+     - +0.10
+     - +0.90
+   * - ss_1p08V_m40C, -40 C, 1.08 V
+     - +0.18
+     - -1.19
+     - 0.00
+     - +0.15
+     - -0.78
+     - -1.63
+   * - ss_1p08V_m40C_rlow, -40 C, 1.32 V
+     - 0.00
+     - -0.57
+     - 0.00
+     - +0.85
+     - -2.30
+     - -2.02
+   * - ff_1p32V_125C, 125 C, 1.08 V
+     - -0.20
+     - +1.00
+     - 0.00
+     - +0.86
+     - +0.11
+     - +1.78
 
 The slice term is the largest. The slice's drain sits at 0.6 V while MC's drain follows vdd - V_SG, so f_slice carries the supply and process terms that the ratios do not cancel. The resistor ratio holds to 0.01%. At tt the amplifier's systematic offset raises r from 9 to 9.03.
 
 The model's agreement with the transistors on gm·R deviation (row model_agreement, in percentage points, absolute):
 
-AGREEMENT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - 1.08 V, -40 C
+     - 1.08 V, 125 C
+     - 1.32 V, -40 C
+     - 1.32 V, 125 C
+   * - tt
+     - 0.010
+     - 0.011
+     - 0.008
+     - 0.009
+   * - ss_1p08V_m40C
+     - 0.032
+     - 0.028
+     - 0.031
+     - 0.026
+   * - ff_1p32V_125C
+     - 0.032
+     - 0.128
+     - 0.033
+     - 0.101
+   * - ss_1p08V_m40C_rlow
+     - 0.040
+     - 0.015
+     - 0.033
+     - 0.025
+
+Before this model, the block runs held the trio drains, vbp and vcasp at the replica's own lock and ran the distribution and slice at that lock, so the model restated the circuit (0.038 pp at most, in ``make signoff`` of the same day before the change). With only the amplifier's gain and offset and the replica's curves, that form missed by 2.2 pp at ss_1p08V_m40C_rlow, -40 C, 1.32 V.
 
 The model leaves out the start-up's leak into sb, gate and junction leakage, the supply's 0.5 Ω source resistance and the leakage drop across the gate filter. The largest difference, at ff_1p32V_125C and 125 C, comes from the first two, which grow at 125 C.
 
@@ -313,7 +391,7 @@ Unit counts, sizes and connections are read from circuits/distribution.sp, circu
      - spectrum
      - total, bias generator's share (every term up to and including the local diode) and servo core's share, each as a root sum of squares
 
-Each term at 1 MHz at tt, 27 C, 1.2 V, in pA/√Hz. The model figures come from the model, on the extracted core, at the operating point of its own block runs. The .noise figures come from ``signoff sim signoff/cgm_bias.toml noise noise_bias noise_breakdown --corner tt``, run on 2026-12-21 on the extracted core with the distribution, local diodes and slices from the schematic. The device figures are taken from the noise_breakdown testbench's contributions, and the total and bias generator's share from the noise and noise_bias testbenches.
+Each term at 1 MHz at tt, 27 C, 1.2 V, in pA/√Hz. The model figures come from the prediction bench of ``make signoff`` on 2026-12-21, at the model's own operating point. The .noise figures come from ``signoff sim signoff/cgm_bias.toml noise noise_bias noise_breakdown --corner tt``, run on 2026-12-21 on the extracted core with the distribution, local diodes and slices from the schematic. The device figures are taken from the noise_breakdown testbench's contributions, and the total and bias generator's share from the noise and noise_bias testbenches.
 
 .. list-table::
    :header-rows: 1
@@ -323,16 +401,16 @@ Each term at 1 MHz at tt, 27 C, 1.2 V, in pA/√Hz. The model figures come from 
      - Model
      - .noise
    * - Servo core, through vbp and vcasp
-     - 4.32
+     - 4.33
      - 4.36 (every device in the core)
    * - Gate-line filter resistor
      - 1.77
      - 1.73 (XRF)
    * - Cascode-line filter resistor
-     - 0.30
+     - 0.31
      - 0.30 (XRCF)
    * - Output mirror XP_1
-     - 8.86
+     - 8.88
      - 8.85 (XP1)
    * - Output cascode XC_1
      - 0.22
@@ -341,30 +419,30 @@ Each term at 1 MHz at tt, 27 C, 1.2 V, in pA/√Hz. The model figures come from 
      - 0.001
      - 0.002 (XW1)
    * - Local diode
-     - 12.05
+     - 12.09
      - 12.08 (XD1)
    * - Disturbance detector on vbpf
      - not modelled
      - 0.61 (XWB, XWU)
    * - Bias generator's share
-     - 15.67
+     - 15.72
      - 15.71 (noise_bias)
    * - Slice gate resistor
-     - 28.34
+     - 28.45
      - 28.44 (XRG of slice 1)
    * - RF source
      - 0.09
      - 0.09 (Rrf1)
    * - Slice device
-     - 8.86
+     - 8.90
      - 8.89 (XM of slice 1)
    * - Total in the slice current
-     - 33.58
+     - 33.70
      - 33.68 (noise)
 
-The two long devices of the disturbance detector reach vbpf by their induced gate noise, and the other seven outputs' devices reach it through the shared filtered lines (below 0.06 pA/√Hz each). The model leaves both out, which costs less than 0.2% of the bias generator's share in power. The model's own operating point delivers 0.6% less current than the whole circuit at tt, which lowers every term after the output mirror by about 0.3%. At the testbench's own operating point the model gives 33.69 pA/√Hz and 15.73 pA/√Hz.
+The two long devices of the disturbance detector reach vbpf by their induced gate noise, and the other seven outputs' devices reach it through the shared filtered lines (below 0.06 pA/√Hz each). The model leaves both out, which costs less than 0.2% of the bias generator's share in power. The model's own operating point delivers 81.82 µA to each diode at tt, 0.09% more than the whole circuit's 81.74 µA.
 
-At the other corners, from the same model and ``signoff sim signoff/cgm_bias.toml noise noise_bias --corner ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow`` on the extracted core, run on 2026-12-21:
+At every corner, from the model at its own operating point (noise runs of the model bench's code at each corner's own supply and temperature, 2026-12-21) and ``signoff sim signoff/cgm_bias.toml noise noise_bias --corner ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow`` on the extracted core, run on 2026-12-21:
 
 .. list-table::
    :header-rows: 1
@@ -376,24 +454,24 @@ At the other corners, from the same model and ``signoff sim signoff/cgm_bias.tom
      - Bias share, model
      - Bias share, .noise
    * - tt
-     - 33.58
+     - 33.70
      - 33.68
-     - 15.67
+     - 15.72
      - 15.71
    * - ss_1p08V_m40C
-     - 32.85
+     - 33.02
      - 33.01
-     - 14.44
+     - 14.51
      - 14.50
    * - ff_1p32V_125C
-     - 34.58
+     - 34.67
      - 34.63
-     - 17.63
+     - 17.66
      - 17.65
    * - ss_1p08V_m40C_rlow
-     - 40.50
+     - 40.65
      - 40.64
-     - 18.76
+     - 18.82
      - 18.82
 
 Beside a beta multiplier

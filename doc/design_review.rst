@@ -548,3 +548,49 @@ Series resistance on the step string's current path (DR-35), by hand with the fi
    * - Is sink to the XNS drains, outside the span
      - 25.7 Ω (28.5 Ω) past MB's mean gate
      - 29.3 Ω (40.3 Ω): three four-cut arrays, 41 µm of 1 µm Metal2, 10 µm of 1 µm Metal3, and the 0.3 µm XNS strap with one cut on each drain
+
+The model that predicts and the behavioural view
+------------------------------------------------
+
+A sixth review read the error and noise model as built and the plan for the behavioural view. Its findings are DR-25 to DR-27, DR-32 and DR-33. Unless a row names another run, results come from ``signoff run signoff/cgm_bias.toml`` on 2026-12-21, with the replica, error amplifier and start-up from their extracted layout and the distribution and local diodes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 20 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - DR-25
+     - The model swept the replica with its own loads to find sa = sb, held the trio drains there and took the slice's gm from a run of the distribution and slice at the locked gate lines, so it restated the circuit. With only the amplifier's gain and offset and the replica's curves, 8·gm_tangent(MC)·R_ref missed by 2.2 pp at ss_1p08V_m40C_rlow, -40 C, 1.32 V.
+     - model_agreement met by construction
+     - The model's inputs are one finger of every device geometry swept over gate, drain and body voltage, one unit of each resistor, and the amplifier alone over a grid of common mode, output and load. Counts and ratios are read from the circuit files. The model solves the lock from the constant-gm law with the amplifier's measured input difference, the trio drains and cascode lines from the loads, the delivered current through the output mirror and wire, and the slice's gm at its own drain voltage.
+     - model_agreement at every corner and end. tests/test_model.py: the lock of a square-law trio (secant gm equal to tangent gm at vc, IA/IB = 13.5), the block decks holding no servo, distribution, slice or start-up, and missing or garbled block results.
+     - Agreement 0.128 pp at most (ff_1p32V_125C, 125 C, 1.08 V), 0.040 pp or less at the other corners, against 0.038 pp at most for the restating model. model_gmr 4.013 at tt against the transistors' 4.011. The sense-ratio fault moves the model's gm·R at tt to 4.754 (caught by model_gmr).
+   * - DR-26
+     - The noise model summed two .noise runs, and 98.8% of its power came from the run that held the testbench's own slice network.
+     - noise model restates .noise
+     - Only the servo core alone is simulated with .noise. The filters, output mirror, wire, local diode, gate network and slice are equations (4kTR, 4kTγ·gm, the RC transfers), with gm, gds, γ, capacitances and resistances from single devices and parts at the model's operating point.
+     - The prediction bench's terms at tt against the noise, noise_bias and noise_breakdown testbenches. tests/test_noise.py.
+     - At tt 33.70 pA/√Hz (model) against 33.68 (.noise) in total and 15.72 against 15.71 for the bias generator's share. At the other corners within 0.1% in total and in share. Each term at tt is in the datasheet beside its .noise group, within 3% except the wire (0.0013 against 0.0017 pA/√Hz) and the detector's devices, which the model leaves out (0.61 pA/√Hz).
+   * - DR-27
+     - Sampled figures were quoted without an interval, and doc/mismatch.rst still called a schematic figure from before the filter and sink changes the gmr_mismatch figure.
+     - misleading figures
+     - Every sampled figure carries its 95% chi-square interval (tools/stats.py). ``make mismatch`` was rerun, and a 90-sample run stands beside the locked 30.
+     - tests/test_stats.py. ``make mismatch`` and ``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90`` on 2026-12-21.
+     - gmr_mismatch 1.59% (1.26 to 2.13%) over 30 samples and 1.57% (1.37 to 1.84%) over 90, all samples locked. The model's 500 draws give 1.49% (1.40 to 1.59%). The schematic breakdown gives 1.46% (1.16 to 1.96%) for the whole circuit, which doc/mismatch.rst now names as a schematic figure.
+   * - DR-32
+     - A wrong sense ratio raises gm·R by about 19% at every corner but barely moves its deviation, so a row on the behavioural view's deviation alone passes a parameter file fitted before the change.
+     - stale view passes
+     - The row view_gmr holds the view's gm·R at tt within 1% of the transistors', beside the row view_agreement on the deviation. Both come from the model bench, which runs the view and the transistors at the same points.
+     - The sense-ratio fault aimed at view_gmr (second [[fault]] entry).
+     - view_gmr +0.020%, view_agreement 0.036 pp at most. With the fault and the unchanged parameter file the view misses by -15.6% (caught by view_gmr).
+   * - DR-33
+     - 10 ns at 2 ps steps took 1.94 ms a Newton iteration with the bias generator and eight slices and 0.254 ms with the slices and diodes alone, so a behavioural bias generator gains at most about 7.6 times in a Newton iteration of the gm·R testbench.
+     - no speed target can hold
+     - The measured speed-up is reported, with no row on it. The eight slices and their diodes stay transistors.
+     - The model bench prints transistor_s, view_s and speedup at every point it runs.
+     - 26 times at tt, 27 C, 1.2 V with nothing else running (23.4 s against 0.89 s, ``signoff sim signoff/cgm_bias.toml model --corner tt``), and 8.9 to 50 times over the 20 points of ``make signoff``, where the runs share the cores. The transistor testbench takes far more time steps in its 10 µs settling run than the view's first-order lag does, so the gain is larger than the per-iteration estimate.

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import raw  # noqa: E402
+from tools import raw, stats  # noqa: E402
 
 RUN = ROOT / "build/signoff/cgm_bias/spec"
 CORNERS = ["tt", "ss_1p08V_m40C", "ff_1p32V_125C", "ss_1p08V_m40C_rlow"]
@@ -148,8 +148,13 @@ def mismatch():
     axis.set_xlabel("gm·R, mean of eight slices")
     axis.set_ylabel("density")
     axis.legend(fontsize=7)
-    axis.set_title(f"Mismatch at tt: transistors {100 * np.std(samples, ddof=1) / np.mean(samples):.2f}% "
-                   f"and model {100 * np.std(model, ddof=1) / np.mean(model):.2f}% sigma/mean\n"
+    # Label each sigma/mean with its 95% interval
+    labels = []
+    for values in (samples, model):
+        ratio = np.std(values, ddof=1) / np.mean(values)
+        low, high = stats.ratio_interval(ratio, len(values))
+        labels.append(f"{100 * ratio:.2f}% ({100 * low:.2f} to {100 * high:.2f})")
+    axis.set_title(f"Mismatch at tt, sigma/mean: transistors {labels[0]}, model {labels[1]}\n"
                    f"(extracted core, model from its block runs, {SOURCE})", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/mismatch.png", dpi=90)

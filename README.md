@@ -76,7 +76,7 @@ The figures below come from `make signoff`, run on 2026-12-21. Rows marked "extr
 | Loop phase margin, eight slices loaded | at least 55° | 66.9° to 72.2° at the ends | 65.5° (ff, 125 C, 1.32 V) | extracted core | met |
 | Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0 µs | 0.32 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
 | Supply current less delivered current | at most 0.6 mA | 0.527 mA | | extracted core | met |
-| Model against transistors, gm·R deviation | at most 1 pp | 0.004 pp or less at the ends | 0.038 pp (ff_1p32V_125C) | model from block runs of the extracted core | met |
+| Model against transistors, gm·R deviation | at most 1 pp | 0.011 pp or less at the ends | 0.128 pp (ff_1p32V_125C, 125 C, 1.08 V) | model from device curves and block runs at each point | met |
 | Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 33.7 pA/√Hz | 40.6 pA/√Hz (ss_1p08V_m40C_rlow) | extracted core | missed |
 | Supply rejection at 10 kHz (stretch) | at least 34 dB | 32.8 dB | 18.5 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
 
@@ -98,10 +98,12 @@ The project adds rows of its own:
 | Start-up leak into sb at IB = 32 µA | at most 10 nA | 4.0 nA or less | extracted start-up |
 | Start-up pull from sb at IB = 90 µA | at least 1 µA | 3.9 to 10.5 µA | extracted start-up |
 | Crossings of sa - sb, replica alone, ga from 0 to vdd | exactly 1 | 1 at tt, ss and ff | extracted replica |
-| Model's predicted gm·R at tt (model_gmr) | 3.8 to 4.2 | 4.011 | model from block runs of the extracted core |
+| Model's predicted gm·R at tt (model_gmr) | 3.8 to 4.2 | 4.013 | model from device curves and block runs |
+| Behavioural view's gm·R at tt against the transistors' (view_gmr) | ±1% | +0.020% | view beside the extracted core |
+| Behavioural view against transistors, gm·R deviation at every corner and end (view_agreement) | at most 1 pp | 0.036 pp or less | view beside the extracted core |
 | Bias generator's share of the slice noise at 1 MHz (noise_bias, stretch) | at most 20 pA/√Hz | 15.7 pA/√Hz at tt, 14.5 to 18.8 over the corners | extracted core |
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.99% to +1.65% | extracted core |
-| The same, predicted by the model (model_temperature, stretch) | ±4% | -1.99% to +1.69% | model from block runs of the extracted core |
+| The same, predicted by the model (model_temperature, stretch) | ±4% | -2.02% to +1.78% | model from device curves and block runs |
 
 The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV over 30 samples, 95% interval 0.32 to 0.54 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
@@ -119,11 +121,11 @@ The model (model/) predicts gm·R from block runs that the model bench makes at 
 
 | Figure at tt | Model | Transistors | Source of the transistor figure |
 |---|---|---|---|
-| gm·R | 4.011 | 4.011 | extracted core |
-| Servo gm·R mismatch, σ/mean | 1.59% (500 draws, interval not yet computed) | 1.59% (95% interval 1.26 to 2.13%), 30 samples, and 1.57% (1.37 to 1.84%), 90 samples | extracted core |
-| Diode current mismatch, pooled variance | 0.052 %² (500 draws, interval not yet computed) | 0.047 %² (95% interval 0.039 to 0.057 %²), 30 samples | extracted core |
-| Slice current noise at 1 MHz | 33.5 pA/√Hz | 33.7 pA/√Hz | extracted core |
-| Bias generator's share of that noise | 15.6 pA/√Hz | 15.7 pA/√Hz | extracted core |
+| gm·R | 4.013 | 4.011 | extracted core |
+| Servo gm·R mismatch, σ/mean | 1.49% (95% interval 1.40 to 1.59%), 500 draws | 1.59% (95% interval 1.26 to 2.13%), 30 samples, and 1.57% (1.37 to 1.84%), 90 samples | extracted core |
+| Diode current mismatch, pooled variance | 0.054 %² (95% interval 0.051 to 0.056 %²), 500 draws | 0.047 %² (95% interval 0.039 to 0.057 %²), 30 samples | extracted core |
+| Slice current noise at 1 MHz | 33.7 pA/√Hz | 33.7 pA/√Hz | extracted core |
+| Bias generator's share of that noise | 15.7 pA/√Hz | 15.7 pA/√Hz | extracted core |
 
 ## Behavioural view
 
