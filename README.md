@@ -153,16 +153,16 @@ Load the model in the deck's `.control` block with `pre_osdi build/va/cgm_bias.o
 
 The parameter file is delivered with the IP and is not rebuilt by CI. `make view-fit` reruns the transistor testbenches on the extracted core (gm·R and supply at 48 points, start-up and output at the four corners, about 30 minutes on two cores) and writes the file again. You must rerun it after any change to the circuit, because a stale file still reproduces the old gm·R. The largest fit residual is 0.095% on the delivered current and 0.083% on the supply current.
 
-The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py around cgm_bias_view and runs it beside the transistor circuit at the same point. The figures below come from that bench on 2026-12-21, as a command bench beside signoff/cgm_bias.toml, against the extracted core.
+The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py around cgm_bias_view. The model bench runs it beside the transistor circuit at tt, 27 C, 1.2 V and at the four supply and temperature ends of every corner, and two rows hold it there: view_gmr, the view's gm·R at tt within 1% of the transistors', so that a stale parameter file fails after a change that moves gm·R everywhere, and view_agreement, its deviation from tt within 1 pp of the transistors' at every corner and end. The figures below come from ``make signoff`` on 2026-12-21, against the extracted core.
 
-| Corner | gm·R, view against transistors | Deviation from tt, view against transistors, at 1.08 and 1.32 V, -40 and 125 C |
-|---|---|---|
-| tt | 4.0121 against 4.0113 (+0.02%) at 27 C, 1.2 V, within 0.015% at the ends | 0.035 pp or less |
-| ss_1p08V_m40C | within 0.016% at the ends | 0.036 pp or less |
-| ff_1p32V_125C | within 0.015% at the ends | 0.035 pp or less |
-| ss_1p08V_m40C_rlow | within 0.017% at the ends | 0.037 pp or less |
+| Corner | Deviation from tt, view against transistors, at 1.08 and 1.32 V, -40 and 125 C |
+|---|---|
+| tt | 0.035 pp or less |
+| ss_1p08V_m40C | 0.035 pp or less |
+| ff_1p32V_125C | 0.035 pp or less |
+| ss_1p08V_m40C_rlow | 0.036 pp or less |
 
-The behavioural gm·R bench ran 10.6 to 38.8 times faster than the transistor one at the same points (0.69 to 1.03 s against 9.6 to 30.8 s of wall time, 25 times at tt, 27 C, 1.2 V). The view bench still simulates the eight slices and their diodes as transistors. At tt, 27 C, 1.2 V the view gives 10.17 nV/√Hz at vbias1 at 1 MHz and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.751 (-15.6%).
+At tt, 27 C, 1.2 V the view gives gm·R = 4.0121 where the transistors give 4.0113 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.89 s of wall time against 23.4 s for the transistor one, 26 times faster. In ``make signoff``, where the runs share the cores, the ratio was 8.9 to 50 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every point. At tt, 27 C, 1.2 V the view gives 10.17 nV/√Hz at vbias1 at 1 MHz and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.754 (-15.6%), and view_gmr fails.
 
 The view has these limits:
 - The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot that the transistor circuit shows during the ramp (1.14 to 1.70 times the final slice current, the most at tt, 125 C).
