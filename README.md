@@ -162,7 +162,7 @@ The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py ar
 | ff_1p32V_125C | 0.035 pp or less |
 | ss_1p08V_m40C_rlow | 0.036 pp or less |
 
-At tt, 27 C, 1.2 V the view gives gm·R = 4.0121 where the transistors give 4.0113 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.89 s of wall time against 23.4 s for the transistor one, 26 times faster. In ``make signoff``, where the runs share the cores, the ratio was 8.9 to 50 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every point. At tt, 27 C, 1.2 V the view gives 10.17 nV/√Hz at vbias1 at 1 MHz and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.754 (-15.6%), and view_gmr fails.
+At tt, 27 C, 1.2 V the view gives gm·R = 4.0121 where the transistors give 4.0113 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.89 s of wall time against 23.4 s for the transistor one, 26 times faster. In ``make signoff``, where the runs share the cores, the ratio was 8.9 to 50 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every point. In runs of the view in the noise, supply and start-up testbenches on 2026-12-21, outside CI, the view gives 10.17 nV/√Hz at vbias1 at 1 MHz at tt, 27 C, 1.2 V and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.754 (-15.6%), and view_gmr fails.
 
 The view has these limits:
 - The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot that the transistor circuit shows during the ramp (1.14 to 1.70 times the final slice current, the most at tt, 125 C).
@@ -184,7 +184,7 @@ All figures in both tables come from `make signoff` on 2026-12-21. The sampled t
 
 ## Getting started
 
-You need ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen with the kit's Magic set-up, KLayout, GNU make, Python 3 with numpy, scipy, pytest, matplotlib and spicelib, and `signoff`, the project's sign-off command. signoff judges every row of the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, OpenVAF for the behavioural view, Magic and Netgen with the kit's Magic set-up, KLayout, GNU make, Python 3 with numpy, scipy, pytest, matplotlib and spicelib, and `signoff`, the project's sign-off command. signoff judges every row of the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To run the bias generator at typical and print gm·R of the eight slices:
 
@@ -218,6 +218,7 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 | `make crossed` | each block's shortest testbench at the crossings of the specification's ranges (fast MOS with high rsil, sf and fs, cap corners against the loop) |
 | `make mismatch` | gmr_mismatch broken down by device group, 30 samples a group on the schematic |
 | `make noise` | slice current noise at 1 MHz broken down by device group, on the schematic, into doc/noise.rst |
+| `make view-fit` | the behavioural view's parameter file va/cgm_bias.lib, fitted again from transistor runs of the drawn core at the four corners |
 | `make picture` | the picture of the drawn core in doc/ |
 | `make plots` | the datasheet's curves in doc/, from the runs that the last `make signoff` left under build/signoff/cgm_bias |
 
