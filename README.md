@@ -105,7 +105,7 @@ The project adds rows of its own:
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.99% to +1.65% | extracted core |
 | The same, predicted by the model (model_temperature, stretch) | ±4% | -2.02% to +1.78% | model from device curves and block runs |
 
-The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV over 30 samples, 95% interval 0.32 to 0.54 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
+The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV over 30 samples, 95% interval 0.32 to 0.54 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply. The gm·R, peer and model testbenches refer every point to tt, 27 C, 1.2 V. The first run that needs that point simulates it and keeps its record in build/typical (tools/typical.py), under a key made from the header, the netlist and the project's sources, and every other run with the same key reads the record. `make signoff` clears the records before it starts.
 
 The sampled rows were run again on 2026-12-21 with `signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30` (and `amp_offset` in place of `gmr` for the offset), on the same netlist and seeds as `make signoff`, and gave the same figures. Each interval is the 95% chi-square interval of the variance, at 29 degrees of freedom for σ and σ/mean and at 210 (30 samples of eight diodes) for the pooled variance. The mean's own scatter is left out, because at a σ/mean of 1.6% its standard error is about 0.3% of σ/mean, against 13% for σ itself. `tools/stats.py` computes them from a run's folder, for example `python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean` after `make signoff`.
 
