@@ -162,7 +162,7 @@ The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py ar
 | ff_1p32V_125C | 0.035 pp or less |
 | ss_1p08V_m40C_rlow | 0.036 pp or less |
 
-At tt, 27 C, 1.2 V the view gives gm·R = 4.0121 where the transistors give 4.0113 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.89 s of wall time against 23.4 s for the transistor one, 26 times faster. In ``make signoff``, where the runs share the cores, the ratio was 8.9 to 50 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every point. In runs of the view in the noise, supply and start-up testbenches on 2026-12-21, outside CI, the view gives 10.17 nV/√Hz at vbias1 at 1 MHz at tt, 27 C, 1.2 V and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.754 (-15.6%), and view_gmr fails.
+At tt, 27 C, 1.2 V the view gives gm·R = 4.0121 where the transistors give 4.0113 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.89 s of wall time against 23.4 s for the transistor one, 26 times faster. In ``make signoff``, where the runs share the cores, the ratio was 8.9 to 50 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every supply and temperature end. In runs of the view in the noise, supply and start-up testbenches on 2026-12-21, outside CI, the view gives 10.17 nV/√Hz at vbias1 at 1 MHz at tt, 27 C, 1.2 V and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.754 (-15.6%), and view_gmr fails.
 
 The view has these limits:
 - The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot that the transistor circuit shows during the ramp (1.14 to 1.70 times the final slice current, the most at tt, 125 C).
@@ -230,7 +230,7 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 | layout | one Magic script a drawn cell, the EXTBlock step and the picture script |
 | benches | ngspice decks (the brown-out and detector trip-point testbenches among them), the lock window, the gm·R, model, mismatch and supply-events command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
 | model | the error and noise model: block runs, servo equations, Monte Carlo over the kit's mismatch constants, noise |
-| tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping |
+| tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping, sampled-figure intervals, typical-point records, the behavioural view's fit |
 | va | the behavioural view in Verilog-A, its wrapper subcircuit and its parameter file |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
 | tests | pytest; inputs that the project writes are in tests/cases, planted faults in tests/faults |
