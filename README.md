@@ -202,7 +202,7 @@ To run the tests that CI runs (pytest, the list of open items, the layout drawn 
 | signoff/servo_core.toml | analog | DRC, LVS and extraction of the three drawn cells, one testbench on each cell alone, and the start-up wiring fault |
 | signoff/headroom.toml | models | the saturation margins, on the schematic |
 
-`.ci/run` on a clean clone, with an empty HOME, took 1764 s (29.4 minutes) of wall time and 12397 s of CPU time (12245 s user, 152 s sys) on an 8-core machine with nothing else running, on 2026-12-21. Most of it is the cgm_bias sign-off's 1463 s of simulation. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
+`.ci/run` on a clean clone, with an empty HOME, took 1286 s (21.4 minutes) of wall time and 8155 s of CPU time (8044 s user, 111 s sys) on an 8-core machine with nothing else running, on 2026-12-21. Most of it is the cgm_bias sign-off, with 942 s for its rows and 251 s for its three planted faults. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
 
 The IP has no logic, so the specification's items for logic (a self-checking bench, a reset test in Icarus and the stock OpenROAD flow) apply to nothing.
 
