@@ -154,7 +154,7 @@ def mismatch():
         ratio = np.std(values, ddof=1) / np.mean(values)
         low, high = stats.ratio_interval(ratio, len(values))
         labels.append(f"{100 * ratio:.2f}% ({100 * low:.2f} to {100 * high:.2f})")
-    axis.set_title(f"Mismatch at tt, sigma/mean: transistors {labels[0]}, model {labels[1]}\n"
+    axis.set_title(f"Mismatch at tt, sigma/mean with its 95% interval\ntransistors {labels[0]}, model {labels[1]}\n"
                    f"(extracted core, model from its block runs, {SOURCE})", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/mismatch.png", dpi=90)
