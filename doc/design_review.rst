@@ -575,7 +575,7 @@ A sixth review read the error and noise model as built and the plan for the beha
      - noise model restates .noise
      - Only the servo core alone is simulated with .noise. The filters, output mirror, wire, local diode, gate network and slice are equations (4kTR, 4kTγ·gm, the RC transfers), with gm, gds, γ, capacitances and resistances from single devices and parts at the model's operating point.
      - The prediction bench's terms at tt against the noise, noise_bias and noise_breakdown testbenches. tests/test_noise.py.
-     - At tt 33.70 pA/√Hz (model) against 33.68 (.noise) in total and 15.72 against 15.71 for the bias generator's share. At the other corners within 0.1% in total and in share. Each term at tt is in the datasheet beside its .noise group, within 4% except the wire (0.0013 against 0.0017 pA/√Hz) and the detector's devices, which the model leaves out (0.61 pA/√Hz).
+     - At tt 33.70 pA/√Hz (model) against 33.68 (.noise) in total and 15.72 against 15.71 for the bias generator's share. At the other corners within 0.2% in total and in share. Each term at tt is in the datasheet beside its .noise group, within 4% except the wire (0.0013 against 0.0017 pA/√Hz) and the detector's devices, which the model leaves out (0.61 pA/√Hz).
    * - DR-27
      - Sampled figures were quoted without an interval, and doc/mismatch.rst still called a schematic figure from before the filter and sink changes the gmr_mismatch figure.
      - misleading figures
