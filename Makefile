@@ -31,9 +31,7 @@ build/layout/%.gds: FORCE
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Clear the typical-point records, which the gm*R, peer and model benches share within a run
 signoff: view
-	rm -rf build/typical
 	signoff run $(CONFIG)
 	signoff run signoff/servo_core.toml
 	signoff run signoff/headroom.toml

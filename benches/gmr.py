@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 
 from tools import gmr, header, lock, raw  # noqa: E402
 from tools.spice import nodesets, run  # noqa: E402
-from tools.typical import shared  # noqa: E402
 
 SLICES = 8
 PROBE_HZ = 50e6
@@ -167,9 +166,8 @@ def main(arguments):
         return 0
     typical_header = folder / "typical_header.spice"
     header.write_typical(header_path, typical_header)
-    print("gmr: taking the typical point", file=sys.stderr)
-    typical = shared("gmr", typical_header, netlist_path,
-                     lambda: measure(typical_header, netlist_path, folder / "typical"))
+    print("gmr: simulating the typical point", file=sys.stderr)
+    typical = measure(typical_header, netlist_path, folder / "typical")
     if not locked(typical):
         print("gmr: the servo is not locked at the typical point, so no deviation is reported", file=sys.stderr)
         return 0

@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import view  # noqa: E402
 from model import equations, montecarlo, noise, servo  # noqa: E402
 from tools import header, stats  # noqa: E402
-from tools.typical import shared  # noqa: E402
 
 # Supply and temperature ends of the specification
 ENDS = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 125.0)]
@@ -73,14 +72,13 @@ def predict_point(folder, corner_header, netlist_path):
 
     # Rerun the blocks at tt, 27 C, 1.2 V for the deviation
     if is_typical(vdd, temp):
-        typical_gmr = predicted.gmr
+        typical = predicted
     else:
         typical_header = folder / "typical_header.spice"
         header.write_typical(corner_header, typical_header)
         log("block runs at the typical point")
-        typical_gmr = shared("prediction", typical_header, netlist_path, lambda: servo.predict(
-            servo.simulate(typical_header, netlist_path, folder / "typical", 1.2, 27.0)).gmr)
-    record["dev_pct"] = float(equations.deviation_pct(predicted.gmr, typical_gmr))
+        typical = servo.predict(servo.simulate(typical_header, netlist_path, folder / "typical", 1.2, 27.0))
+    record["dev_pct"] = float(equations.deviation_pct(predicted.gmr, typical.gmr))
     print(f"dev_pct = {record['dev_pct']:.6g}")
 
     # Draw the mismatch and predict the noise at the typical point only
@@ -125,28 +123,25 @@ def main(arguments):
     corner = os.environ["SIGNOFF_CORNER"]
     typical_header = folder / "typical_header.spice"
     header.write_typical(corner_header, typical_header)
-    def typical_point():
-        prediction, transistors, behaviour = evaluate(typical_header, netlist_path, folder / "typical", 1.2, 27.0,
-                                                      view.TYPICAL_CORNER)
-        return {"model": prediction.gmr, "transistors": view.mean(transistors["gmr"]),
-                "view": view.mean(behaviour["gmr"])}
-
-    typical = shared("model", typical_header, netlist_path, typical_point)
-    typical_gmr, transistors_typical, behaviour_typical = typical["model"], typical["transistors"], typical["view"]
-    print(f"gmr_typical = {typical_gmr:.6g}")
+    typical, whole_typical, view_typical = evaluate(typical_header, netlist_path, folder / "typical", 1.2, 27.0,
+                                                    view.TYPICAL_CORNER)
+    transistors_typical, behaviour_typical = view.mean(whole_typical["gmr"]), view.mean(view_typical["gmr"])
+    print(f"gmr_typical = {typical.gmr:.6g}")
     print(f"transistor_gmr_typical = {transistors_typical:.6g}")
     print(f"view_gmr_typical = {behaviour_typical:.6g}")
     print(f"view_gmr_pct = {100 * (behaviour_typical / transistors_typical - 1):.6g}")
+    speed(whole_typical, view_typical)
 
     # Evaluate the corner at each end
-    record = {"typical": typical, "points": []}
+    record = {"typical": {"model": typical.gmr, "transistors": transistors_typical, "view": behaviour_typical},
+              "points": []}
     for vdd, temp in ENDS:
         name = point_name(vdd, temp)
         point_header = folder / f"header_{name}.spice"
         header.write_point(corner_header, point_header, vdd, temp)
         prediction, whole_point, view_point = evaluate(point_header, netlist_path, folder / name, vdd, temp, corner)
         transistors, behaviour = view.mean(whole_point["gmr"]), view.mean(view_point["gmr"])
-        model_pct = float(equations.deviation_pct(prediction.gmr, typical_gmr))
+        model_pct = float(equations.deviation_pct(prediction.gmr, typical.gmr))
         transistor_pct = float(equations.deviation_pct(transistors, transistors_typical))
         view_pct = float(equations.deviation_pct(behaviour, behaviour_typical))
         agree, signed = equations.agreement_pp(model_pct, transistor_pct)

@@ -592,5 +592,5 @@ A sixth review read the error and noise model as built and the plan for the beha
      - 10 ns at 2 ps steps took 1.94 ms a Newton iteration with the bias generator and eight slices and 0.254 ms with the slices and diodes alone, so a behavioural bias generator gains at most about 7.6 times in a Newton iteration of the gm·R testbench.
      - no speed target can hold
      - The measured speed-up is reported, with no row on it. The eight slices and their diodes stay transistors.
-     - The model bench prints transistor_s, view_s and speedup at every supply and temperature end it runs.
+     - The model bench prints transistor_s, view_s and speedup at every point it runs.
      - 26 times at tt, 27 C, 1.2 V with nothing else running (23.4 s against 0.89 s, ``signoff sim signoff/cgm_bias.toml model --corner tt``), and 8.9 to 50 times over the 20 points of ``make signoff``, where the runs share the cores. The transistor testbench takes far more time steps in its 10 µs settling run than the view's first-order lag does, so the gain is larger than the per-iteration estimate.

@@ -172,7 +172,6 @@ def lock(c: Circuit, da: float, db: float, ratio_a: float, ratio_b: float, share
 def solve(c: Circuit) -> State:
     # Iterate the lock against the loads and bias lines until both hold
     d, vdd = c.devices, c.vdd
-    ib, ia, ic = 20e-6, 270e-6, 120e-6
     da = db = vbp = vdd - 0.55
     vcasa = vcasp = vdd - 0.8
     ga = gb = 0.6

@@ -9,7 +9,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tools import gmr, header, raw  # noqa: E402
-from tools.typical import shared  # noqa: E402
 from tools.spice import nodesets, run  # noqa: E402
 
 PROBE_HZ = 50e6
@@ -113,9 +112,8 @@ def main():
         return 0
     typical_header = folder / "typical_header.spice"
     header.write_typical(header_path, typical_header)
-    print("peer: taking the typical point", file=sys.stderr)
-    typical = shared("peer", typical_header, netlist_path,
-                     lambda: measure(typical_header, netlist_path, folder / "typical"))
+    print("peer: simulating the typical point", file=sys.stderr)
+    typical = measure(typical_header, netlist_path, folder / "typical")
     if not started(typical):
         print("peer: the beta multiplier is not started at the typical point, so no deviation is reported", file=sys.stderr)
         return 0

@@ -105,7 +105,7 @@ The project adds rows of its own:
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.99% to +1.65% | extracted core |
 | The same, predicted by the model (model_temperature, stretch) | ±4% | -2.02% to +1.78% | model from device curves and block runs |
 
-The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV over 30 samples, 95% interval 0.32 to 0.54 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply. The gm·R, peer and model testbenches refer every point to tt, 27 C, 1.2 V. The first run that needs that point simulates it and keeps its record in build/typical (tools/typical.py), under a key made from the header, the netlist and the project's sources, and every other run with the same key reads the record. `make signoff` clears the records before it starts.
+The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV over 30 samples, 95% interval 0.32 to 0.54 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
 The sampled rows were run again on 2026-12-21 with `signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30` (and `amp_offset` in place of `gmr` for the offset), on the same netlist and seeds as `make signoff`, and gave the same figures. Each interval is the 95% chi-square interval of the variance, at 29 degrees of freedom for σ and σ/mean and at 210 (30 samples of eight diodes) for the pooled variance. The mean's own scatter is left out, because at a σ/mean of 1.6% its standard error is about 0.3% of σ/mean, against 13% for σ itself. `tools/stats.py` computes them from a run's folder, for example `python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean` after `make signoff`.
 
@@ -162,7 +162,7 @@ The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py ar
 | ff_1p32V_125C | 0.035 pp or less |
 | ss_1p08V_m40C_rlow | 0.036 pp or less |
 
-At tt, 27 C, 1.2 V the view gives gm·R = 4.0121 where the transistors give 4.0113 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.89 s of wall time against 23.4 s for the transistor one, 26 times faster. In ``make signoff``, where the runs share the cores, the ratio was 8.9 to 50 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every supply and temperature end. In runs of the view in the noise, supply and start-up testbenches on 2026-12-21, outside CI, the view gives 10.17 nV/√Hz at vbias1 at 1 MHz at tt, 27 C, 1.2 V and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.754 (-15.6%), and view_gmr fails.
+At tt, 27 C, 1.2 V the view gives gm·R = 4.0121 where the transistors give 4.0113 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.89 s of wall time against 23.4 s for the transistor one, 26 times faster. In ``make signoff``, where the runs share the cores, the ratio was 8.9 to 50 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every point it runs. In runs of the view in the noise, supply and start-up testbenches on 2026-12-21, outside CI, the view gives 10.17 nV/√Hz at vbias1 at 1 MHz at tt, 27 C, 1.2 V and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.754 (-15.6%), and view_gmr fails.
 
 The view has these limits:
 - The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot that the transistor circuit shows during the ramp (1.14 to 1.70 times the final slice current, the most at tt, 125 C).
@@ -202,7 +202,7 @@ To run the tests that CI runs (pytest, the list of open items, the layout drawn 
 | signoff/servo_core.toml | analog | DRC, LVS and extraction of the three drawn cells, one testbench on each cell alone, and the start-up wiring fault |
 | signoff/headroom.toml | models | the saturation margins, on the schematic |
 
-`.ci/run` on a clean clone, with an empty HOME, took 1286 s (21.4 minutes) of wall time and 8155 s of CPU time (8044 s user, 111 s sys) on an 8-core machine with nothing else running, on 2026-12-21. Most of it is the cgm_bias sign-off, with 942 s for its rows and 251 s for its three planted faults. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
+`.ci/run` on a clean clone, with an empty HOME, took 1962 s (32.7 minutes) of wall time and 12917 s of CPU time (12732 s user, 185 s sys) on an 8-core machine with nothing else running, on 2026-12-21, over the 30 minutes that CI aims at. Most of it is the cgm_bias sign-off, with 1473 s for its rows and 362 s for its three planted faults. Every point of the gm·R, peer, prediction and model testbenches simulates its own typical point for the deviation, which costs about a third of the CPU time. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
 
 The IP has no logic, so the specification's items for logic (a self-checking bench, a reset test in Icarus and the stock OpenROAD flow) apply to nothing.
 
@@ -230,7 +230,7 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 | layout | one Magic script a drawn cell, the EXTBlock step and the picture script |
 | benches | ngspice decks (the brown-out and detector trip-point testbenches among them), the lock window, the gm·R, model, mismatch and supply-events command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
 | model | the error and noise model: block runs, servo equations, Monte Carlo over the kit's mismatch constants, noise |
-| tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping, sampled-figure intervals, typical-point records, the behavioural view's fit |
+| tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping, sampled-figure intervals, the behavioural view's fit |
 | va | the behavioural view in Verilog-A, its wrapper subcircuit and its parameter file |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
 | tests | pytest; inputs that the project writes are in tests/cases, planted faults in tests/faults |
