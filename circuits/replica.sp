@@ -43,6 +43,11 @@ XPIC ni vcasa xi vdd sg13_lv_pmos w=16u l=0.35u ng=4 $ keeps V_SD of XPI equal t
 XND ni ni vss vss sg13_lv_nmos w=32u l=8u ng=8 $ long for matching, moderate inversion for headroom at gb
 XNS gb ni vss vss sg13_lv_nmos w=32u l=8u ng=8 $ equals XND
 
+* step-current loop compensation
+* IB, Is and gb close a loop of gain 2.5 through three similar poles at
+* db, ni and gb. This capacitor makes db the dominant one.
+XCD vdd db vdd vdd sg13_lv_pmos w=156u l=4u ng=13 $ about 7 pF, since 5 pF leaves little gain margin and 15 pF slows the loop into the amplifier's band
+
 * cascode bias current
 * The bias sinks mirror a small diode of their own rather than ni, because
 * their gate area on ni put a pole near the loop's unity gain.
