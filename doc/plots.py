@@ -93,20 +93,24 @@ def temperature(table):
 
 
 def loop(table):
-    # Plot the loop gain at the corner of least phase margin
+    # Plot both loop gains at the point of least phase margin
     corner, vdd, temp, margin = min(table["loop_pm"], key=lambda item: item[3])
     data = raw.read(folder("loop", corner, vdd, temp) / "loop_gain.raw")
     frequency = data["frequency"].real
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    gain.semilogx(frequency, data["gain_db"].real)
-    phase.semilogx(frequency, data["phase_deg"].real)
+    for name, label in (("ga_gain", "amplifier loop, opened at ga"), ("step_gain", "step-current loop, opened at gb")):
+        loop_gain = data[name]
+        gain.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), label=label)
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))))
     gain.axhline(0, color="0.5", linewidth=0.5)
+    phase.axhline(-180, color="0.5", linewidth=0.5)
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
+    gain.legend(fontsize=7)
     for axis in (gain, phase):
         axis.grid(True, which="both", linewidth=0.3)
-    gain.set_title(f"Servo loop gain, {corner}, {vdd:g} V, {temp:g} C: margin {margin:.1f} deg\n"
+    gain.set_title(f"Servo loop gains, {corner}, {vdd:g} V, {temp:g} C: least margin {margin:.1f} deg\n"
                    f"(extracted core, {SOURCE})", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/loop_gain.png", dpi=90)
