@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools import lock, loopgain, raw  # noqa: E402
-from tools.spice import run  # noqa: E402
+from tools.spice import nodesets, run  # noqa: E402
 
 POINTS_PER_DECADE = 200
 WINDOW = lock.read(ROOT / "benches/lock_window.sp")
@@ -22,8 +22,7 @@ Vstep gb nsd dc 0 ac 0
 Istep vss gb dc 0 ac 0
 """
 
-DECK = """\
-* Servo loop gains
+CIRCUIT = """\
 .include {header}
 .include {netlist}
 .include {root}/circuits/cgm_bias.sp
@@ -39,22 +38,31 @@ Vinject ga drive dc 0 ac 0
 Iinject vss ga dc 0 ac 0
 .ends servo_core
 
-Vsupply supply 0 dc {{vdd}} pwl(0 0 2u {{vdd}})
+Vsupply supply 0 {supply}
 Rsupply supply vdd 0.5
 Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
+"""
 
+SETTLE = """\
+* Servo loop settling run
+{circuit}
 .control
-save v(xdut.xcore.ga) v(xdut.xcore.drive) v(xdut.xcore.sa) v(xdut.xcore.sb) v(copy)
-+ v(xdut.xcore.gb) v(xdut.xcore.xreplica.nsd)
-+ i(v.xdut.xcore.vinject) i(v.xdut.xcore.xreplica.vstep)
-
-* settle, then check that the operating point is the settled one
 tran 20n 10u 0 50n
-meas tran ga_settled find v(xdut.xcore.ga) at=10u
+write settle.raw
+.endc
+.end
+"""
+
+PROBE = """\
+* Servo loop gains
+{circuit}
+{nodesets}
+.control
+* operating point about the settled state
 op
-let ga_shift = v(xdut.xcore.ga) - tran1.ga_settled
 let lock_v = v(xdut.xcore.sa) - v(xdut.xcore.sb)
 let ib = 2e-5*v(xdut.xcore.sb)/v(copy)
+let ga_shift = v(xdut.xcore.ga) - {ga_settled:.9g}
 write op.raw ga_shift lock_v ib
 
 * amplifier loop, voltage then current injection at ga
@@ -141,9 +149,17 @@ def main():
     opened.write_text(netlist)
     print(f"loop: opened the step-current loop at the drains of {moved} XNS devices", file=sys.stderr)
 
-    # Settle, then break each loop in turn
+    # Settle from a supply ramp
     print(f"loop: simulating {header_path.read_text().splitlines()[0].lstrip('* ')}", file=sys.stderr)
-    run(DECK.format(header=header_path, netlist=opened, root=ROOT, points=POINTS_PER_DECADE), folder, "loop")
+    fields = dict(header=header_path, netlist=opened, root=ROOT)
+    run(SETTLE.format(circuit=CIRCUIT.format(supply="pwl(0 0 2u {vdd})", **fields)), folder, "settle")
+    settled = raw.read(folder / "settle.raw")
+
+    # Break each loop in turn about the settled state
+    steady = CIRCUIT.format(supply="dc {vdd}", **fields)
+    probe = PROBE.format(circuit=steady, nodesets=nodesets(settled), points=POINTS_PER_DECADE,
+                         ga_settled=settled["v(xdut.xcore.ga)"][-1].real)
+    run(probe, folder, "loop")
     point = raw.read(folder / "op.raw")
     ga_shift, lock_v, ib = (point[name][0].real for name in ("ga_shift", "lock_v", "ib"))
     print(f"lock_mv = {1e3 * lock_v:.6g}")
