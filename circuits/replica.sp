@@ -45,8 +45,11 @@ XNS gb ni vss vss sg13_lv_nmos w=32u l=8u ng=8 $ equals XND
 
 * step-current loop compensation
 * IB, Is and gb close a loop of gain 2.5 through three similar poles at
-* db, ni and gb. This capacitor makes db the dominant one.
-XCD vdd db vdd vdd sg13_lv_pmos w=156u l=4u ng=13 $ about 7 pF, since 5 pF leaves little gain margin and 15 pF slows the loop into the amplifier's band
+* db, ni and gb. The capacitor makes db the dominant one, and the resistor
+* adds a zero near the crossover, which keeps the loop's crossover clear
+* of the amplifier loop's band.
+XCD vdd dbc vdd vdd sg13_lv_pmos w=192u l=4.5u ng=12 $ about 10 pF in inversion at XPB's V_SG
+XRD dbc db vss rppd w=0.5u l=6u $ about 3 kOhm, zero near 5 MHz; 5 kOhm leaves under 6 dB of gain margin
 
 * cascode bias current
 * The bias sinks mirror a small diode of their own rather than ni, because

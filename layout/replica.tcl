@@ -204,7 +204,8 @@ set track_nj 40.9
 set track_k2 40.3
 set track_vcasa 39.7
 set cascode_top 38.2
-set cap_top 33.0
+set cap_top 36.4
+set rd_y 41.0
 set cascode_drain 37.2
 set cascode_source 35.2
 set load_top 31.4
@@ -221,7 +222,7 @@ set xpac_bottom 2.095
 
 # Columns of the metal3 drops and the supply star (x)
 set drop_vdd 50.0
-set cap_drop 58.0
+set rd_x 56.0
 set star 71.52
 set drop_vcasp 103.81
 set drop_vbp 120.0
@@ -604,17 +605,24 @@ vline metal3 $drop_b $jog_db $strap_b
 via2 $drop_b $strap_b
 
 # Place the db capacitor left of the upper rows, in the XPA well raised to hold it
-# Its sources and drains drop to the XPA rail, and its gate reaches db over metal4 on the db jog.
-mos XCD sg13_lv_pmos 3.0 $cap_top 12 4 13 top
-run XCD [span 0 13 1] $rail_low
-wire nwell 0.3 18.0 64.0 [expr {$cap_top + 2.0}]
-set cap_gate [gate_via XCD $cap_drop]
-stack $cap_drop $cap_gate
-vline metal3 $cap_drop $cap_gate $jog_db
-square metal3 $cap_drop $jog_db 0.3
-square metal4 $cap_drop $jog_db 0.3
-square via3 $cap_drop $jog_db 0.2
-hline metal4 $cap_drop $db_x $jog_db
+# Its sources and drains drop to the XPA rail. Its gate line runs up to XRD,
+# and XRD's far head reaches db over metal4 on the db jog.
+mos XCD sg13_lv_pmos 3.0 $cap_top 16 4.5 12 top
+run XCD [span 0 12 1] $rail_low
+wire nwell 0.3 18.0 66.0 [expr {$cap_top + 2.0}]
+box 0 0 0 0
+set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 6 nx 1 guard 0 bar 0 vias 0]
+units microns
+box $rd_x $rd_y $rd_x $rd_y
+getcell $cell 90 child 0 0
+identify XRD
+vline metal1 [expr {$rd_x - 3.28}] [gate_line XCD] $rd_y
+stack [expr {$rd_x + 3.28}] $rd_y
+vline metal3 [expr {$rd_x + 3.28}] $rd_y $jog_db
+square metal3 [expr {$rd_x + 3.28}] $jog_db 0.3
+square metal4 [expr {$rd_x + 3.28}] $jog_db 0.3
+square via3 [expr {$rd_x + 3.28}] $jog_db 0.2
+hline metal4 [expr {$rd_x + 3.28}] $db_x $jog_db
 
 # Join the sense drains to their cascodes: xsa
 stack [contact XSA 1] $xpa_drain
