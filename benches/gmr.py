@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools import gmr, header, lock, raw  # noqa: E402
-from tools.spice import nodesets, run  # noqa: E402
+from tools.spice import nodesets, run, settle  # noqa: E402
 
 SLICES = 8
 PROBE_HZ = 50e6
@@ -54,16 +54,6 @@ Vrf{k} source{k} 0 dc 0 ac 1
 Rrf{k} source{k} rf{k} 50
 """
 
-SETTLE = """\
-* gm*R settling run
-{circuit}
-.control
-tran 20n 10u 0 50n
-write settle.raw
-.endc
-.end
-"""
-
 PROBE = """\
 * gm*R probe run
 {circuit}
@@ -88,8 +78,7 @@ def measure(header_path, netlist_path, folder, headroom=False):
 
     # Settle from a supply ramp
     ramped = CIRCUIT.format(supply="pwl(0 0 2u {vdd})", **fields)
-    run(SETTLE.format(circuit=ramped), folder, "settle")
-    settled = raw.read(folder / "settle.raw")
+    settled = settle(ramped, folder, "gm*R")
 
     # Probe about the settled state
     steady = CIRCUIT.format(supply="dc {vdd}", **fields)

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools import lock, loopgain, raw  # noqa: E402
-from tools.spice import nodesets, run  # noqa: E402
+from tools.spice import nodesets, run, settle  # noqa: E402
 
 POINTS_PER_DECADE = 200
 WINDOW = lock.read(ROOT / "benches/lock_window.sp")
@@ -41,16 +41,6 @@ Iinject vss ga dc 0 ac 0
 Vsupply supply 0 {supply}
 Rsupply supply vdd 0.5
 Xdut vdd 0 vbias1 vbias2 vbias3 vbias4 vbias5 vbias6 vbias7 vbias8 cgm_bias
-"""
-
-SETTLE = """\
-* Servo loop settling run
-{circuit}
-.control
-tran 20n 10u 0 50n
-write settle.raw
-.endc
-.end
 """
 
 PROBE = """\
@@ -152,8 +142,7 @@ def main():
     # Settle from a supply ramp
     print(f"loop: simulating {header_path.read_text().splitlines()[0].lstrip('* ')}", file=sys.stderr)
     fields = dict(header=header_path, netlist=opened, root=ROOT)
-    run(SETTLE.format(circuit=CIRCUIT.format(supply="pwl(0 0 2u {vdd})", **fields)), folder, "settle")
-    settled = raw.read(folder / "settle.raw")
+    settled = settle(CIRCUIT.format(supply="pwl(0 0 2u {vdd})", **fields), folder, "Servo loop")
 
     # Break each loop in turn about the settled state
     steady = CIRCUIT.format(supply="dc {vdd}", **fields)

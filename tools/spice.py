@@ -3,7 +3,20 @@
 import re
 import subprocess
 
+from tools import raw
+
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
+
+
+SETTLE = """\
+* {title} settling run
+{circuit}
+.control
+tran 20n 10u 0 50n
+write settle.raw
+.endc
+.end
+"""
 
 
 class SimulationError(RuntimeError):
@@ -18,6 +31,12 @@ def run(deck, folder, name):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise SimulationError(f"ngspice failed in {path}, see {name}.log")
+
+
+def settle(circuit, folder, title):
+    # Run the circuit through its supply ramp and read back the settled state
+    run(SETTLE.format(title=title, circuit=circuit), folder, "settle")
+    return raw.read(folder / "settle.raw")
 
 
 def nodesets(plot):
