@@ -49,7 +49,7 @@ XNS gb ni vss vss sg13_lv_nmos w=32u l=8u ng=8 $ equals XND
 * adds a zero near the crossover, which keeps the loop's crossover clear
 * of the amplifier loop's band.
 XCD vdd dbc vdd vdd sg13_lv_pmos w=192u l=4.5u ng=12 $ about 10 pF in inversion at XPB's V_SG
-XRD dbc db vss rppd w=0.5u l=6u $ about 3 kOhm, zero near 5 MHz; 5 kOhm leaves under 6 dB of gain margin
+XRZ dbc db vss rppd w=0.5u l=6u $ about 3 kOhm, zero near 5 MHz; 5 kOhm leaves under 6 dB of gain margin
 
 * cascode bias current
 * The bias sinks mirror a small diode of their own rather than ni, because

@@ -605,8 +605,8 @@ vline metal3 $drop_b $jog_db $strap_b
 via2 $drop_b $strap_b
 
 # Place the db capacitor left of the upper rows, in the XPA well raised to hold it
-# Its sources and drains drop to the XPA rail. Its gate line runs up to XRD,
-# and XRD's far head reaches db over metal4 on the db jog.
+# Its sources and drains drop to the XPA rail. Its gate line runs up to XRZ,
+# and XRZ's far head reaches db over metal4 on the db jog.
 mos XCD sg13_lv_pmos 3.0 $cap_top 16 4.5 12 top
 run XCD [span 0 12 1] $rail_low
 wire nwell 0.3 18.0 66.0 [expr {$cap_top + 2.0}]
@@ -615,7 +615,7 @@ set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 6 nx 1 guard 0 bar 0 vias
 units microns
 box $rd_x $rd_y $rd_x $rd_y
 getcell $cell 90 child 0 0
-identify XRD
+identify XRZ
 vline metal1 [expr {$rd_x - 3.28}] [gate_line XCD] $rd_y
 stack [expr {$rd_x + 3.28}] $rd_y
 vline metal3 [expr {$rd_x + 3.28}] $rd_y $jog_db

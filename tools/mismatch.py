@@ -51,7 +51,7 @@ class Group:
 # The patterns end in .* so that added units fall into their group.
 GROUPS = (
     Group("trio", "Replica trio (MA, MC, MB)", (("replica", r"x(ma|mc|mb).*"),)),
-    Group("step", "Step-current path (PI, ND, NS, step string)", (("replica", r"x(pi|nd|ns|rs).*"),)),
+    Group("step", "Step-current path (PI, ND, NS, step string, compensation CD and RZ)", (("replica", r"x(pi|nd|ns|rs|cd|rz).*"),)),
     Group("sense", "Sense copies and strings (SA, SB, RA, RB)", (("replica", r"x(sa|sb|ra|rb).*"),)),
     Group("loads", "Loads and cascode bias (PA, PB, PC, PJ, NJ, PK, RK, NK)", (("replica", r"x(pa|pb|pc|pj|nj|pk|rk|nk).*"),)),
     Group("amplifier", "Error amplifier", (("error_amp", r".*"),)),

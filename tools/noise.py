@@ -35,7 +35,7 @@ class Group:
 # that make up the bias generator's share, everything up to vbias1.
 REPLICA = r"xdut\.xcore\.xreplica\."
 GROUPS = (
-    Group("step_mirror", "Step-current mirror (PI, PIC, ND, NS)", REPLICA + r"x(pi|pic|nd|ns)", True),
+    Group("step_mirror", "Step-current mirror and its compensation (PI, PIC, ND, NS, CD, RZ)", REPLICA + r"x(pi|pic|nd|ns|cd|rz)", True),
     Group("sense_copies", "Sense copies and their cascodes (SA, SB)", REPLICA + r"x(sa|sac|sb|sbc)", True),
     Group("sense_strings", "Sense strings (RA, RB)", REPLICA + r"x(ra|rb)\d+", True),
     Group("step_string", "Step string (RS)", REPLICA + r"xrs\d+", True),
