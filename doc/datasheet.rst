@@ -86,7 +86,7 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - 3.6 to 4.4
      - 3.948 to 4.061
      - 3.947 to 4.054
-     - 3.947 to 4.055
+     - 3.947 to 4.054
    * - gm·R deviation, every corner and end
      - ±4%
      - -2.02 to +1.78%
@@ -95,33 +95,33 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
    * - Servo gm·R mismatch, σ/mean at tt
      - at most 2% (3σ 6%)
      - 1.49% (1.40 to 1.59%), 500 draws
-     - 1.46% (1.16 to 1.96%), 30 samples
-     - 1.59% (1.26 to 2.13%), 30 samples, and 1.57% (1.37 to 1.84%), 90 samples
+     - 1.45% (1.15 to 1.94%), 30 samples
+     - 1.63% (1.30 to 2.19%), 30 samples, and 1.73% (1.51 to 2.03%), 90 samples
    * - Diode current mismatch, pooled variance at tt
      - at most 1.0 %²
      - 0.054 %² (0.051 to 0.056 %²), 500 draws
-     - 0.050 %² (0.042 to 0.062 %²), 30 samples
-     - 0.047 %² (0.039 to 0.057 %²), 30 samples
-   * - Loop phase margin, eight slices loaded
+     - 0.060 %² (0.050 to 0.074 %²), 30 samples
+     - 0.048 %² (0.040 to 0.059 %²), 30 samples
+   * - Loop phase margin, eight slices loaded, the lesser of the two loops
      - at least 55°
      - 
-     - 66.2° at ff, 125 C, 1.32 V
-     - 65.5° at ff, 125 C, 1.32 V
+     - 67.1° at ff, 125 C, 1.32 V
+     - 66.3° at ff, 125 C, 1.32 V
    * - Start-up after a 10 µs ramp to 1.08 V
      - at most 5 µs
      - 
-     - 0.33 µs at ss_1p08V_m40C, 125 C
-     - 0.32 µs at ss_1p08V_m40C, 125 C
+     - 0.41 µs at ss_1p08V_m40C, 125 C
+     - 0.40 µs at ss_1p08V_m40C, 125 C
    * - Start-up after the supply is off for 1 to 300 µs (own row)
      - at most 5 µs
      - 
-     - 0.32 µs at ss_1p08V_m40C, 125 C
-     - 0.31 µs at ss_1p08V_m40C, 125 C
+     - 0.41 µs at ss_1p08V_m40C, 125 C
+     - 0.40 µs at ss_1p08V_m40C, 125 C
    * - Start-up after a brown-out to 0.3 or 0.7 V for 5 µs (own row)
      - at most 5 µs
      - 
-     - 0.011 µs at ss_1p08V_m40C_rlow, 125 C
-     - 0.002 µs at ss_1p08V_m40C_rlow, 125 C
+     - 0.032 µs at ss_1p08V_m40C_rlow, 125 C
+     - 0.025 µs at ss_1p08V_m40C_rlow, 125 C
    * - Largest slice error after the ramp, every start-up, power-cycle and brown-out case (own rows)
      - at most 0.5%
      - 
@@ -134,19 +134,19 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
      - 0.527 mA
    * - Model against transistors, gm·R deviation
      - at most 1 pp
-     - 0.128 pp at ff, 125 C, 1.08 V
+     - 0.134 pp at ff, 125 C, 1.08 V
      - 
      - 
    * - Slice current noise at 1 MHz, tt (stretch)
      - at most 20 pA/√Hz
-     - 33.5 pA/√Hz
-     - 33.7 pA/√Hz (40.6 at ss_1p08V_m40C_rlow)
+     - 33.7 pA/√Hz
+     - 33.6 pA/√Hz (40.6 at ss_1p08V_m40C_rlow)
      - 33.7 pA/√Hz (40.6 at ss_1p08V_m40C_rlow)
    * - Bias generator's share of that noise (stretch, own row)
      - at most 20 pA/√Hz
-     - 15.6 pA/√Hz
-     - 15.7 pA/√Hz (14.5 to 18.8)
-     - 15.7 pA/√Hz (14.5 to 18.8)
+     - 15.7 pA/√Hz
+     - 15.6 pA/√Hz (14.5 to 18.7)
+     - 15.6 pA/√Hz (14.5 to 18.7)
    * - Supply rejection at 10 kHz (stretch)
      - at least 34 dB
      - 
@@ -155,7 +155,7 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
 
 Every sampled figure is given with its 95% interval in parentheses. The interval is the chi-square interval of the variance over the samples, at 29 degrees of freedom for σ/mean over 30 samples, 89 over 90 samples and 210 for the pooled variance of 30 samples of eight diodes. The mean's own scatter is left out of σ/mean, because at 1.6% its standard error moves σ/mean by about 0.3% of itself, against 13% for σ at 30 samples. You can compute these intervals from a run's folder with tools/stats.py, for example ``python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean`` after ``make signoff``.
 
-All 90 samples of the 90-sample run on the extracted core locked and reported gmr_mean, so no sample is missing from its figure. Its first 30 samples are the locked 30, so the two runs are not independent, and the 60 added samples alone give 1.56% (1.32 to 1.90%). The schematic and the extracted netlist hold different devices, so the same seeds draw differently in the two, and the schematic's 1.46% is not the gmr_mismatch row's figure.
+All 90 samples of the 90-sample run on the extracted core locked and reported gmr_mean, so no sample is missing from its figure. Its first 30 samples equal those of ``make signoff``, so the two runs are not independent, and the 60 added samples alone give 1.78% (1.51 to 2.17%). The schematic and the extracted netlist hold different devices, so the same seeds draw differently in the two, and the schematic's 1.45% is not the gmr_mismatch row's figure.
 
 The model's 500 draws give 1.49% (1.40 to 1.59%) for the whole servo. ``make mismatch`` breaks the schematic's figure down by device group in doc/mismatch.rst, 30 samples a group, and the model's groups compare with it as follows (σ/mean in %, 95% intervals in parentheses):
 
@@ -186,7 +186,7 @@ The model's 500 draws give 1.49% (1.40 to 1.59%) for the whole servo. ``make mis
      - 0.25 (0.199 to 0.336)
    * - Distribution (the model's master XPC and the outputs)
      - 0.12 (0.11 to 0.13)
-     - 0.0396 (0.0315 to 0.0532)
+     - 0.0413 (0.0329 to 0.0555)
 
 The model's figures come from the prediction bench of the same ``make signoff``. The model's draws are first order in each device's threshold and β, and the model leaves out rsil mismatch and the amplifier's load and output stage, which the transistor samples hold.
 
@@ -200,6 +200,8 @@ The curves are drawn by ``make plots`` (doc/plots.py) from the runs that ``make 
 gm·R deviation against temperature at six temperatures and both supply ends, from the stretch rows gmr_temperature (transistors), model_temperature (model) and peer_temperature (a plain beta multiplier). The shaded band is the ±4% of the specification.
 
 .. image:: loop_gain.png
+
+The servo's two loop gains at the point of least phase margin: the amplifier loop, opened at ga, and the step-current loop, opened at XNS's drain. The pMOS capacitor XCD, about 10 pF in series with the 3 kΩ rppd XRZ from db to vdd, sets the step-current loop's dominant pole and a zero near 5 MHz.
 
 .. image:: startup.png
 
@@ -311,25 +313,25 @@ The model's agreement with the transistors on gm·R deviation (row model_agreeme
      - 1.32 V, -40 C
      - 1.32 V, 125 C
    * - tt
-     - 0.010
      - 0.011
+     - 0.012
      - 0.008
-     - 0.009
+     - 0.010
    * - ss_1p08V_m40C
-     - 0.032
-     - 0.028
-     - 0.031
-     - 0.026
+     - 0.034
+     - 0.029
+     - 0.033
+     - 0.027
    * - ff_1p32V_125C
-     - 0.032
-     - 0.128
      - 0.033
-     - 0.101
+     - 0.134
+     - 0.034
+     - 0.106
    * - ss_1p08V_m40C_rlow
-     - 0.040
-     - 0.015
-     - 0.033
-     - 0.025
+     - 0.041
+     - 0.016
+     - 0.035
+     - 0.026
 
 Before this model, the block runs held the trio drains, vbp and vcasp at the replica's own lock and ran the distribution and slice at that lock, so the model restated the circuit (0.038 pp at most, in ``make signoff`` of the same day before the change). With only the amplifier's gain and offset and the replica's curves, that form missed by 2.2 pp at ss_1p08V_m40C_rlow, -40 C, 1.32 V.
 
@@ -401,8 +403,8 @@ Each term at 1 MHz at tt, 27 C, 1.2 V, in pA/√Hz. The model figures come from 
      - Model
      - .noise
    * - Servo core, through vbp and vcasp
-     - 4.33
-     - 4.36 (every device in the core)
+     - 4.08
+     - 4.10 (every device in the core)
    * - Gate-line filter resistor
      - 1.77
      - 1.73 (XRF)
@@ -425,8 +427,8 @@ Each term at 1 MHz at tt, 27 C, 1.2 V, in pA/√Hz. The model figures come from 
      - not modelled
      - 0.61 (XWB, XWU)
    * - Bias generator's share
-     - 15.72
-     - 15.71 (noise_bias)
+     - 15.65
+     - 15.64 (noise_bias)
    * - Slice gate resistor
      - 28.45
      - 28.44 (XRG of slice 1)
@@ -437,12 +439,12 @@ Each term at 1 MHz at tt, 27 C, 1.2 V, in pA/√Hz. The model figures come from 
      - 8.90
      - 8.89 (XM of slice 1)
    * - Total in the slice current
-     - 33.70
-     - 33.68 (noise)
+     - 33.67
+     - 33.65 (noise)
 
 The two long devices of the disturbance detector reach vbpf by their induced gate noise, and the other seven outputs' devices reach it through the shared filtered lines (below 0.06 pA/√Hz each). The model leaves both out, which costs less than 0.2% of the bias generator's share in power. The model's own operating point delivers 81.82 µA to each diode at tt, 0.09% more than the whole circuit's 81.74 µA.
 
-At every corner, from the model at its own operating point (noise runs of the model bench's code at each corner's own supply and temperature, 2026-12-21) and ``signoff sim signoff/cgm_bias.toml noise noise_bias --corner ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow`` on the extracted core, run on 2026-12-21:
+At every corner, from the model at its own operating point (noise runs of the model bench's code at each corner's own supply and temperature, 2026-12-21) and the noise and noise_bias testbenches of ``make signoff`` on the extracted core, run on 2026-12-21:
 
 .. list-table::
    :header-rows: 1
@@ -454,25 +456,25 @@ At every corner, from the model at its own operating point (noise runs of the mo
      - Bias share, model
      - Bias share, .noise
    * - tt
-     - 33.70
-     - 33.68
-     - 15.72
-     - 15.71
+     - 33.67
+     - 33.65
+     - 15.65
+     - 15.64
    * - ss_1p08V_m40C
-     - 33.02
-     - 33.01
-     - 14.51
-     - 14.50
+     - 33.00
+     - 32.99
+     - 14.47
+     - 14.46
    * - ff_1p32V_125C
-     - 34.67
-     - 34.63
-     - 17.66
-     - 17.65
+     - 34.60
+     - 34.55
+     - 17.52
+     - 17.50
    * - ss_1p08V_m40C_rlow
-     - 40.65
-     - 40.64
-     - 18.82
-     - 18.82
+     - 40.62
+     - 40.61
+     - 18.75
+     - 18.75
 
 Beside a beta multiplier
 ------------------------
@@ -493,19 +495,19 @@ A plain beta multiplier in the same kit and supply (benches/peer/) shows what th
      - -1.99 to +1.65%
      - -13.08 to +3.78%
    * - gm·R mismatch, σ/mean, 30 samples at tt
-     - 1.59% (1.26 to 2.13%)
+     - 1.63% (1.30 to 2.19%)
      - 2.39% (1.90 to 3.21%)
 
 The beta multiplier is not drawn, so its figures come from its schematic, with the local diode and slice from theirs, in the extracted run and in ``signoff sim signoff/cgm_bias.toml peer --corner tt --samples 30`` on the same day, which gave the same mismatch. The servo's mismatch is the 30-sample run on the extracted core named under Results.
 
-The beta multiplier moves by about 7.5% between the supply ends, because the drain of its wide device follows vdd at L = 0.6 µm, and slow MOS with low rsil pulls it down by another 8%. Its mismatch is one diode and slice against eight in the servo's mean, plus its core. The two intervals overlap, but the ratio of the two variances, 2.3 (95% interval 1.1 to 4.8 from the F distribution), excludes 1, so 30 samples do resolve the difference.
+The beta multiplier moves by about 7.5% between the supply ends, because the drain of its wide device follows vdd at L = 0.6 µm, and slow MOS with low rsil pulls it down by another 8%. Its mismatch is one diode and slice against eight in the servo's mean, plus its core. The two intervals overlap, and the ratio of the two variances, 2.2 (95% interval 1.02 to 4.5 from the F distribution), only just excludes 1, so 30 samples barely resolve the difference.
 
 What is not met
 ---------------
 
 The open items are listed in signoff/pending. Two stretch rows of the specification are missed:
 
-- Slice current noise at 1 MHz: 33.0 to 40.7 pA/√Hz against 20. The bench slice's own 20 kΩ gate resistor gives 28.3 pA/√Hz alone, so the row cannot be met with the specified gate network. The bias generator's share is 14.5 to 18.9 pA/√Hz.
+- Slice current noise at 1 MHz: 33.0 to 40.6 pA/√Hz against 20. The bench slice's own 20 kΩ gate resistor gives 28.3 pA/√Hz alone, so the row cannot be met with the specified gate network. The bias generator's share is 14.5 to 18.7 pA/√Hz.
 - Supply rejection at 10 kHz: 31.8 dB at tt and 18.5 dB at ss_1p08V_m40C_rlow against 34. The trio drains sit at vdd - V_SG and no trio cascode fits at 1.08 V. Four attempts are recorded in the design review.
 
 The start-up cell's own leak row misses at two crossed corners outside the sign-off configuration (15.8 nA at sf, 125 C and 15.3 nA at ff with high rsil, 125 C, against 10 nA at IB = 32 µA). In the servo, IB there is 17 to 23 µA and gm·R is within 2.8% of typical.

@@ -124,7 +124,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - faults check
      - The Miller capacitor fault patches circuits/error_amp.sp and layout/error_amp.tcl together and rebuilds with ``make layout``. The layout fault patches layout/startup.tcl alone.
      - faults check in both configurations.
-     - The Miller fault fails loop_pm at all 16 points (15.1° worst). The start-up wiring fault fails LVS.
+     - The Miller fault fails loop_pm at all 16 points (30.3° worst). The start-up wiring fault fails LVS.
    * - DR-13
      - A 35 µm cmim is clamped to 30 µm by Magic's generator.
      - fails LVS or loop_pm
@@ -156,7 +156,7 @@ A second review read the first circuit as built and the plan for closing the cor
      - ``make robust`` at the four corners and both temperature ends.
      - Every case relocked, and the slice current came back to within 0.0001% of its settled value. Rerun with the output filter and its timed bypass: every case relocked, within 0.06% of its settled value at the end of each run. A -100 mV step from 1.08 V (to 0.98 V, below the range) moved it by up to 11.8% at ss_1p08V_m40C_rlow, 125 C while it lasted (12.3% with the filter). Rerun on 2026-12-21 with the timer reset (DR-19) and the layout repairs (DR-20 to DR-24): every case relocked, within 0.054% of its settled value at the end of each run, the 1 ms ramp within 0.091% 5 µs after it ended, and the -100 mV step from 1.08 V again moved the current by up to 12.3% at ss_1p08V_m40C_rlow, 125 C while it lasted.
 
-Crossed corners, from the three ``signoff sim`` runs of ``make crossed`` on the drawn core, rerun on 2026-12-21 after the brown-out detector, the low-leakage filter, the step string's Kelvin taps and the amplifier's drawn fingers were in (the detector's pull-downs XER and XEF were still 1/1 µm in that run, which changes nothing at a steady operating point). Each figure is the worst at that corner over 1.08 and 1.32 V, and over both temperature ends where the row asks:
+Crossed corners, from the three ``signoff sim`` runs of ``make crossed`` on the drawn core, rerun on 2026-12-21 with the db capacitor XCD and its resistor XRZ in. Each figure is the worst at that corner over 1.08 and 1.32 V, and over both temperature ends where the row asks. The loop figure is the lesser of the amplifier loop and the step-current loop:
 
 .. list-table::
    :header-rows: 1
@@ -169,42 +169,42 @@ Crossed corners, from the three ``signoff sim`` runs of ``make crossed`` on the 
      - Start-up leak at 32 µA (nA)
      - Largest slice error after the ramp (%)
    * - ff, high rsil, 125 C
-     - +3.39
-     - 65.9
+     - +2.68
+     - 66.9
      - 12.7
      - 62.2
      - 15.3
-     - 0.39
+     - 0.37
    * - sf, -40 and 125 C
-     - -1.45
-     - 66.1
+     - -1.53
+     - 66.0
      - 23.4
      - 61.9
      - 15.8
-     - 0.31
+     - 0.30
    * - fs, -40 and 125 C
-     - +1.52
-     - 67.7
+     - +1.70
+     - 69.8
      - 26.7
      - 64.0
      - 8.4
-     - 0.30
+     - 0.29
    * - ff with wcs cmim, 125 C
-     - +1.60
-     - 69.7
+     - +1.65
+     - 74.7
      - 21.7
      - 64.5
      - 4.0
-     - 0.23
+     - 0.26
    * - ss with bcs cmim, -40 C
-     - -1.88
-     - 63.7
+     - -1.93
+     - 61.8
      - 20.1
      - 66.5
      - 0.0
-     - 0.37
+     - 0.36
 
-Before these repairs the same crossings gave +2.77, -1.52, +1.68, +1.74 and -1.96% of gm·R deviation. The ff, high-rsil crossing moved up by 0.6 pp, because at 125 C the leakage drop across the old 200 kΩ filter had held the slices 0.9% low. Its worst point is now 125 C at 1.32 V, and its least headroom fell from 18.3 to 12.7 mV, still positive. The start-up leak still misses its 10 nA at the sf and ff, high-rsil crossings at 125 C, which stays open in signoff/pending.
+The ss crossing with best-case cmim has the least loop margin, in the step-current loop at 125 C and 1.32 V, where the smaller Miller capacitor brings the amplifier loop closest to it. The start-up leak still misses its 10 nA at the sf and ff, high-rsil crossings at 125 C, which stays open in signoff/pending.
 
 The slow-MOS, low-rsil crossing stays a corner of the project's configuration (ss_1p08V_m40C_rlow). Start-up settled within 1% before the ramp ended at every crossing.
 
@@ -248,11 +248,11 @@ A third review read the plan for the error and noise model, the peer bench and t
      - The datasheet's temperature curves.
      - 48 points a row. gm·R deviation is -1.94 to +1.37% on the transistors and -1.94 to +1.40% from the model.
    * - L-1
-     - Reading the loop gain curves of the last run: the broken-loop gain rises again near 11 to 21 MHz, to +9.2 dB at ss_1p08V_m40C_rlow, -40 C and -3.7 dB at ss_1p08V_m40C, 125 C. The peak was there before the output filter too (a copy with the earlier distribution gave +8.0 dB at ff, -40 C, 1.08 V).
-     - none shown
-     - None. Wherever the phase crosses -180° or -540° the gain is 14.6 dB or more below unity, so the peak does not encircle -1.
-     - The step bench, whose time step is capped at 5 ns, at the four corners and both supply and temperature ends (``signoff sim signoff/cgm_bias.toml step``).
-     - Residual ringing 3 µs after the step is 9.3e-6 of the first peak or less at all 16 points.
+     - The amplifier loop's gain rose back to +9.2 dB near 20 MHz, the resonance of the step-current loop (17.8°).
+     - blocks loop_pm
+     - XCD, 10 pF through 3 kΩ.
+     - The loop bench opens both loops.
+     - 66.3° or more, peak -16.9 dB.
 
 The power cycle and the drawn core's hidden faults
 --------------------------------------------------
@@ -451,7 +451,7 @@ A fifth review reran the power-cycle cases on the extracted core, tried supply e
             - 9.87 µs, 0.6 V for 1 µs, 6 over, 17 no figure
             - 0 µs, 0 over, 0 no figure
 
-       The one case left over 5 µs and the slower cases near it are dips to 0.8 and 0.9 V at -40 C. There the thick-oxide pull-downs conduct too little below about 0.9 V of supply, and vbp moves less than the threshold once the supply is back, so the filters are only partly shorted (open in signoff/pending). The eight 100 µs falls to 0 V settle at once, before and after. The detector's nearer trip point is 6.1 to 9.1 mV over 30 samples at tt (project row detector_trip, at least 2 mV), and 3.76 mV at the least in 30 samples at ss_1p08V_m40C, -40 C (``signoff sim signoff/cgm_bias.toml detector --corner ss_1p08V_m40C --at temp=-40``), against a leakage drop of at most 0.4 mV. At tt, supply current 0.5281 mA before and 0.5269 mA after, noise_bias 15.7 pA/√Hz before and after (14.5 to 18.9 over the corners before, 14.5 to 18.8 after), psrr 31.8 dB before and 32.8 dB after at tt and 18.5 dB at ss_1p08V_m40C_rlow both times. Start-up 0.16 µs before and 0.33 µs after at ss_1p08V_m40C, 125 C, because the bypass now charges three times the capacitance. The filters open 18 to 28 µs after a 10 µs ramp starts (13 to 18 µs before). ``make robust``: all 24 cases relocked, within 0.043% of the settled current at the end of each run, and the 1 ms ramp within 0.078% 5 µs after it ended. ``make dr1``: one crossing in all eight sweeps (ga from 0.570 to 0.686 V) and recovery into lock from ga at the supply in all eight cases.
+       The one case left over 5 µs and the slower cases near it are dips to 0.8 and 0.9 V at -40 C. There the thick-oxide pull-downs conduct too little below about 0.9 V of supply, and vbp moves less than the threshold once the supply is back, so the filters are only partly shorted (open in signoff/pending). The eight 100 µs falls to 0 V settle at once, before and after. The detector's nearer trip point is 6.1 to 9.1 mV over 30 samples at tt (project row detector_trip, at least 2 mV), and 3.76 mV at the least in 30 samples at ss_1p08V_m40C, -40 C (``signoff sim signoff/cgm_bias.toml detector --corner ss_1p08V_m40C --at temp=-40``), against a leakage drop of at most 0.4 mV. At tt, supply current 0.5281 mA before and 0.5269 mA after, noise_bias 15.7 pA/√Hz before and after (14.5 to 18.9 over the corners before, 14.5 to 18.8 after), psrr 31.8 dB before and 32.8 dB after at tt and 18.5 dB at ss_1p08V_m40C_rlow both times. Start-up 0.16 µs before and 0.33 µs after at ss_1p08V_m40C, 125 C, because the bypass now charges three times the capacitance. The filters open 18 to 28 µs after a 10 µs ramp starts (13 to 18 µs before). ``make robust``: all 24 cases relocked, within 0.043% of the settled current at the end of each run, and the 1 ms ramp within 0.078% 5 µs after it ended. ``make dr1``: one crossing in all eight sweeps (ga from 0.570 to 0.686 V) and recovery into lock from ga at the supply in all eight cases. Rerun on 2026-12-21 with the db capacitor and its resistor (XCD, XRZ): ``make supply-events`` gives every After figure within 0.05 µs, with the same one case over 5 µs (7.40 µs), ``make robust`` relocks all 24 cases within 0.037% and the 1 ms ramp within 0.079%, ``make dr1`` gives the same crossings and recoveries, and the brown_out row gives 0.025 µs or less.
    * - DR-35
      - The step string takes Is at its heads through single Via1 and Via2 cuts on 0.3 µm Metal2 and Metal3 lines, and the MA and MB gate buses join those lines 19.3 µm from the ga head and 15.3 to 32.9 µm from the gb head. With the 0.16 µm step links, 56.5 Ω (36 Ω of it in four cuts) sits in the sensed span in series with R_step: gm·R reads 0.27% low (0.48% at 20 Ω a cut), and vc sits 0.10 mV (0.22 mV) above the midpoint of the MA and MB gates.
      - hidden gm·R error
@@ -569,28 +569,28 @@ A sixth review read the error and noise model as built and the plan for the beha
      - model_agreement met by construction
      - The model's inputs are one finger of every device geometry swept over gate, drain and body voltage, one unit of each resistor, and the amplifier alone over a grid of common mode, output and load. Counts and ratios are read from the circuit files. The model solves the lock from the constant-gm law with the amplifier's measured input difference, the trio drains and cascode lines from the loads, the delivered current through the output mirror and wire, and the slice's gm at its own drain voltage.
      - model_agreement at every corner and end. tests/test_model.py: the lock of a square-law trio (secant gm equal to tangent gm at vc, IA/IB = 13.5), the block decks holding no servo, distribution, slice or start-up, and missing or garbled block results.
-     - Agreement 0.128 pp at most (ff_1p32V_125C, 125 C, 1.08 V), 0.040 pp or less at the other corners, against 0.038 pp at most for the restating model. model_gmr 4.013 at tt against the transistors' 4.011. The sense-ratio fault moves the model's gm·R at tt to 4.754 (caught by model_gmr).
+     - Agreement 0.134 pp at most (ff_1p32V_125C, 125 C, 1.08 V), 0.041 pp or less at the other corners, against 0.038 pp at most for the restating model. model_gmr 4.013 at tt against the transistors' 4.011. The sense-ratio fault moves the model's gm·R at tt to 4.754 (caught by model_gmr).
    * - DR-26
      - The noise model summed two .noise runs, and 98.8% of its power came from the run that held the testbench's own slice network.
      - noise model restates .noise
      - Only the servo core alone is simulated with .noise. The filters, output mirror, wire, local diode, gate network and slice are equations (4kTR, 4kTγ·gm, the RC transfers), with gm, gds, γ, capacitances and resistances from single devices and parts at the model's operating point.
      - The prediction bench's terms at tt against the noise, noise_bias and noise_breakdown testbenches. tests/test_noise.py.
-     - At tt 33.70 pA/√Hz (model) against 33.68 (.noise) in total and 15.72 against 15.71 for the bias generator's share. At the other corners within 0.2% in total and in share. Each term at tt is in the datasheet beside its .noise group, within 4% except the wire (0.0013 against 0.0017 pA/√Hz) and the detector's devices, which the model leaves out (0.61 pA/√Hz).
+     - At tt 33.67 pA/√Hz (model) against 33.65 (.noise) in total and 15.65 against 15.64 for the bias generator's share. At the other corners within 0.2% in total and in share. Each term at tt is in the datasheet beside its .noise group, within 4% except the wire (0.0013 against 0.0017 pA/√Hz) and the detector's devices, which the model leaves out (0.61 pA/√Hz).
    * - DR-27
      - Sampled figures were quoted without an interval, and doc/mismatch.rst still called a schematic figure from before the filter and sink changes the gmr_mismatch figure.
      - misleading figures
      - Every sampled figure carries its 95% chi-square interval (tools/stats.py). ``make mismatch`` was rerun, and a 90-sample run stands beside the locked 30.
      - tests/test_stats.py. ``make mismatch`` and ``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90`` on 2026-12-21.
-     - gmr_mismatch 1.59% (1.26 to 2.13%) over 30 samples and 1.57% (1.37 to 1.84%) over 90, all samples locked. The model's 500 draws give 1.49% (1.40 to 1.59%). The schematic breakdown gives 1.46% (1.16 to 1.96%) for the whole circuit, which doc/mismatch.rst now names as a schematic figure.
+     - gmr_mismatch 1.63% (1.30 to 2.19%) over 30 samples and 1.73% (1.51 to 2.03%) over 90, all samples locked. The model's 500 draws give 1.49% (1.40 to 1.59%). The schematic breakdown gives 1.45% (1.15 to 1.94%) for the whole circuit, which doc/mismatch.rst now names as a schematic figure.
    * - DR-32
      - A wrong sense ratio raises gm·R by about 19% at every corner but barely moves its deviation, so a row on the behavioural view's deviation alone passes a parameter file fitted before the change.
      - stale view passes
      - The row view_gmr holds the view's gm·R at tt within 1% of the transistors', beside the row view_agreement on the deviation. Both come from the model bench, which runs the view and the transistors at the same points.
      - The sense-ratio fault aimed at view_gmr (second [[fault]] entry).
-     - view_gmr +0.020%, view_agreement 0.036 pp at most. With the fault and the unchanged parameter file the view misses by -15.6% (caught by view_gmr).
+     - view_gmr +0.020%, view_agreement 0.037 pp at most. With the fault and the unchanged parameter file the view misses by -15.6% (caught by view_gmr).
    * - DR-33
      - 10 ns at 2 ps steps took 1.94 ms a Newton iteration with the bias generator and eight slices and 0.254 ms with the slices and diodes alone, so a behavioural bias generator gains at most about 7.6 times in a Newton iteration of the gm·R testbench.
      - no speed target can hold
      - The measured speed-up is reported, with no row on it. The eight slices and their diodes stay transistors.
      - The model bench prints transistor_s, view_s and speedup at every point it runs.
-     - 26 times at tt, 27 C, 1.2 V with nothing else running (23.4 s against 0.89 s, ``signoff sim signoff/cgm_bias.toml model --corner tt``), and 8.9 to 50 times over the 20 points of ``make signoff``, where the runs share the cores. The transistor testbench takes far more time steps in its 10 µs settling run than the view's first-order lag does, so the gain is larger than the per-iteration estimate.
+     - 27 times at tt, 27 C, 1.2 V with nothing else running (8.05 s against 0.29 s, ``signoff sim signoff/cgm_bias.toml model --corner tt -j 1``), and 10.6 to 39.6 times over the 20 points of ``make signoff``, where the runs share the cores. The transistor testbench takes far more time steps in its 10 µs settling run than the view's first-order lag does, so the gain is larger than the per-iteration estimate.

@@ -106,3 +106,12 @@ Filter step from leakage on vbpf
 --------------------------------
 
 When the filters opened after start-up, the slices stepped by up to 0.90% at ff_1p32V_125C, 125 C. At lock vbpf sat 1.43 mV above vbp there, because about 7 nA leaked into vbpf and crossed the 200 kΩ filter resistor. The output gates gave 5.4 nA of that and the bypass pMOS's junctions to its well on vdd gave 2.4 nA. The bypass pMOS now has its well on vbp, which leaves no junction voltage on the filtered side, and the filter is 75 kΩ with 36 cmim units in place of 200 kΩ with twelve, for about the same time constant. The gate leakage, which cannot be moved, now drops 0.33 mV.
+
+Step-current loop without compensation
+--------------------------------------
+
+Opened at XNS's drain on the extracted core, the step-current loop had 17.8° of phase margin and 1.5 dB of gain margin at ff_1p32V_125C, -40 C, 1.32 V, crossing unity at 18.9 MHz. IB sets Is through XPI and the XND/XNS mirror, and Is across the step string sets gb and so IB. The loop gain is about 2.5, fixed by the constant-gm ratio, with three poles of similar frequency at db, ni and gb and nothing to separate them. Its resonance also lifted the amplifier loop's gain back over unity near 20 MHz (56.9° least over its three crossings there). The loop testbench had opened only the amplifier loop and read its first crossing, so neither showed.
+
+Ideal capacitors from db to vdd, tried at that point, gave the step-current loop 40.3° at 2 pF, 54.2° at 3 pF, 71.2° at 4 pF (5.0 dB of gain margin), 61.9° at 10 pF (8.6 dB) and 58.5° at 20 pF (12.5 dB). Above about 5 pF the crossover moves down towards the amplifier loop's band and the margin falls again. A first fix, a pMOS capacitor of about 7 pF alone (13 fingers of 12/4 µm), gave 61.2° or more at the sign-off corners but 55.6° at the slow-MOS, best-case cmim crossing at 125 C, 1.32 V, where the amplifier loop is fastest. There ideal capacitors alone peaked near 60° at 3 pF with 5.2 dB of gain margin. A series resistor puts a zero near the crossover instead. XCD is now about 10 pF (12 fingers of 16/4.5 µm, in inversion at XPB's V_SG of 0.54 to 0.62 V) in series with XRZ, a 3 kΩ rppd. With 4 and 5 kΩ the least margin over the corners and crossings rose to 63.8° and 65.7°, but the gain margin fell to 6.5 and 5.7 dB.
+
+The step-current loop now has 66.3° to 81.3° at the sign-off corners and 61.8° or more at the crossings of ``make crossed``, with 7.6 dB or more of gain margin, and the amplifier loop has 74.8° to 82.5°. Each loop crosses unity once. A 20 ns, 2 µA pulse into gb at ff_1p32V_125C, -40 C, 1.32 V, with trapezoidal integration at 0.5 ns steps, now rings at about 20 MHz and falls to about a tenth of its size each cycle.

@@ -98,7 +98,7 @@ def loop(table):
     data = raw.read(folder("loop", corner, vdd, temp) / "loop_gain.raw")
     frequency = data["frequency"].real
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for name, label in (("ga_gain", "amplifier loop, opened at ga"), ("step_gain", "step-current loop, opened at gb")):
+    for name, label in (("ga_gain", "amplifier loop, opened at ga"), ("step_gain", "step-current loop, opened at XNS's drain")):
         loop_gain = data[name]
         gain.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), label=label)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))))

@@ -62,6 +62,17 @@ def test_three_equal_poles_give_the_known_gain_margin():
     assert margin == pytest.approx(20 * math.log10(8 / gain), abs=0.01)
 
 
+def test_a_phase_that_starts_at_minus_180_counts_only_above_unity():
+    # A return ratio of about -2.5 whose phase leads, then lags back through -180 deg near 5.5 MHz
+    megahertz = FREQUENCY / 1e6
+    magnitude_db = 8 - 20 * np.log10(1 + (megahertz / 2) ** 2)
+    phase_deg = -180.5 + 70 * megahertz / (1 + megahertz) - 250 * (megahertz / 10) ** 2 / (1 + (megahertz / 10) ** 2)
+    loop = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase_deg))
+    margin = loopgain.gain_margin_db(FREQUENCY, loop)
+    print(f"loop from -180 deg: gain margin {margin:.2f} dB")
+    assert 9 < margin < 12
+
+
 def test_a_loop_that_starts_below_unity_fails():
     with pytest.raises(LoopGainError, match="first point"):
         loopgain.unity_crossings(FREQUENCY, 0.5 * two_pole() / 1000.0)

@@ -57,11 +57,15 @@ def unity_crossings(frequency, gain):
 
 
 def gain_margin_db(frequency, gain):
-    # Least gain margin over the frequencies where the phase passes -180 deg
+    # Least gain margin where the phase passes -180 deg above the first unity-gain crossing
+    # A loop whose phase starts at -180 deg would otherwise count its low-frequency gain.
     decades, magnitude_db, phase_deg = _check(frequency, gain)
+    unity = np.log10(unity_crossings(frequency, gain)[0].frequency)
     turns = np.floor((phase_deg + 180.0) / 360.0)
     margins = []
     for index in np.nonzero(turns[:-1] != turns[1:])[0]:
+        if decades[index] < unity:
+            continue
         edge = 360.0 * max(turns[index], turns[index + 1]) - 180.0
         share = (edge - phase_deg[index]) / (phase_deg[index + 1] - phase_deg[index])
         margins.append(-(magnitude_db[index] + share * (magnitude_db[index + 1] - magnitude_db[index])))

@@ -12,6 +12,8 @@ Each mirror family has its own cascode bias line. A diode at about 2.7 times the
 
 The outputs take their gate and cascode lines through RC filters to vdd (75 kΩ of rppd and 48 pF of cmim on the gate line, 200 kΩ and 5.4 pF on the cascode line, about 4 µs each with the gates they drive), which keep the servo's small-current mirrors, sense network and amplifier out of the slice current at 1 MHz. The output gates leak up to 5 nA into the gate line at ff, 125 C, so that filter's resistor is kept low and its capacitor large, and the bypass pMOS have their wells on the unfiltered side, which leaves no junction leaking into the filtered lines. Transmission gates short both filters at power-up. A timer, which charges only while the supply is up and XPC draws current, opens them 18 to 28 µs after a 10 µs ramp starts, once the servo has settled at every corner. The timer is emptied whenever the supply goes away, by a pMOS that drains it while the supply is off and by a copy of the first local diode that clears it until the outputs deliver current again. A window detector empties it too, whenever small copies of an output device on the gate line and on its filtered copy differ by more than 5% in current, so a brown-out to any level, which the filters would otherwise stretch, restarts the timer with the filters shorted. Shorting the filters removes the difference that the detector sees, so it settles back without chatter.
 
+The servo closes two loops. The amplifier loop runs from ga through the trio and the sense strings back to the amplifier, and the amplifier's Miller capacitor sets its bandwidth. Inside the replica, IB also sets Is through XPI and the XND/XNS mirror, and Is across the step string moves gb and so IB. This step-current loop has a gain of about 2.5, fixed by the constant-gm ratio, and poles at db, ni and gb of similar frequency. A pMOS capacitor of about 10 pF (XCD) in series with a 3 kΩ rppd (XRZ), from db to vdd, makes db its dominant pole. The resistor's zero near 5 MHz keeps the loop's crossover clear of the amplifier loop's band.
+
 The start-up circuit acts on the sense node sb rather than on ga. It lifts sb while IB is near zero and pulls it down far above nominal IB, so the amplifier itself moves ga and the two never drive ga against each other. Its pull-down is a thick-oxide nMOS, which stays off with its gate a little above ground at ff, 125 C.
 
 ```
@@ -55,7 +57,7 @@ The replica, the error amplifier and the start-up are drawn with batch Magic scr
 
 | Cell | Size (µm) | Contents |
 |---|---|---|
-| replica | 195.4 × 128.2 | trio in common centroid (16 units and two dummies in one row), sense A and B in 14 rsil units with equal centroids and equal links, the step string with Kelvin taps at its heads and four dummies in one array, XND and XNS interdigitated, loads and copies in two pMOS groups with dummy fingers at every strip end and beside XSA, current paths on 1 µm lines with four-cut via arrays, vdd fed from one star point |
+| replica | 195.4 × 128.2 | trio in common centroid (16 units and two dummies in one row), sense A and B in 14 rsil units with equal centroids and equal links, the step string with Kelvin taps at its heads and four dummies in one array, XND and XNS interdigitated, the db capacitor XCD and its resistor XRZ beside the upper rows, loads and copies in two pMOS groups with dummy fingers at every strip end and beside XSA, current paths on 1 µm lines with four-cut via arrays, vdd fed from one star point |
 | error_amp | 258.1 × 37.4 | input pair ABBAABBA and mirror load ABBA, each with a dummy at both ends, Miller capacitor as six 17.5 µm cmim units, snaked 545 µm rppd |
 | startup | 22.4 × 10.5 | two detectors and the thick-oxide pull-down |
 
@@ -71,12 +73,12 @@ The figures below come from `make signoff`, run on 2026-12-21. Rows marked "extr
 |---|---|---|---|---|---|
 | gm·R of every slice | 3.8 to 4.2 at tt, 3.6 to 4.4 at corners | 4.011 | 3.947 (ss_1p08V_m40C), 4.055 (ff_1p32V_125C) | extracted core | met |
 | gm·R deviation from tt | ±4% | -0.85% to +0.89% at the supply and temperature ends | -1.99% (ss_1p08V_m40C_rlow, -40 C, 1.32 V), +1.65% (ff, 125 C, 1.08 V) | extracted core | met |
-| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.59% (95% interval 1.26 to 2.13%), 30 samples | | extracted core | met |
-| Diode current mismatch, pooled variance | at most 1.0 %² | 0.047 %² (95% interval 0.039 to 0.057 %²), 30 samples | | extracted core | met |
-| Loop phase margin, eight slices loaded | at least 55° | 66.9° to 72.2° at the ends | 65.5° (ff, 125 C, 1.32 V) | extracted core | met |
-| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0 µs | 0.32 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
+| Servo gm·R mismatch, σ/mean | at most 2% (3σ 6%) | 1.63% (95% interval 1.30 to 2.19%), 30 samples | | extracted core | met |
+| Diode current mismatch, pooled variance | at most 1.0 %² | 0.048 %² (95% interval 0.040 to 0.059 %²), 30 samples | | extracted core | met |
+| Loop phase margin, eight slices loaded, the lesser of the two loops | at least 55° | 67.9° to 76.3° at the ends | 66.3° (ff, 125 C, 1.32 V) | extracted core | met |
+| Start-up after a 10 µs ramp to 1.08 V | at most 5 µs | 0 µs | 0.40 µs (ss_1p08V_m40C, 125 C) | extracted core | met |
 | Supply current less delivered current | at most 0.6 mA | 0.527 mA | | extracted core | met |
-| Model against transistors, gm·R deviation | at most 1 pp | 0.011 pp or less at the ends | 0.128 pp (ff_1p32V_125C, 125 C, 1.08 V) | model from device curves and block runs at each point | met |
+| Model against transistors, gm·R deviation | at most 1 pp | 0.012 pp or less at the ends | 0.134 pp (ff_1p32V_125C, 125 C, 1.08 V) | model from device curves and block runs at each point | met |
 | Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 33.7 pA/√Hz | 40.6 pA/√Hz (ss_1p08V_m40C_rlow) | extracted core | missed |
 | Supply rejection at 10 kHz (stretch) | at least 34 dB | 32.8 dB | 18.5 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
 
@@ -86,11 +88,11 @@ The project adds rows of its own:
 |---|---|---|---|
 | Sense level at ss_1p08V_m40C | at most 0.3 V | 0.158 V | extracted core |
 | Highest sense level, every corner and end | at most 0.35 V | 0.297 V (ss_1p08V_m40C_rlow, 125 C, 1.08 V) | extracted core |
-| Start-up after the supply is off for 1, 5, 30 or 300 µs and ramps back over 10 µs (power_cycle), every corner at -40 and 125 C | at most 5 µs | 0.31 µs or less | extracted core |
-| Start-up after the supply falls in 0.5 µs to 0.3 or 0.7 V, stays 5 µs and ramps back over 10 µs (brown_out), every corner at -40 and 125 C | at most 5 µs | 0.002 µs or less | extracted core |
+| Start-up after the supply is off for 1, 5, 30 or 300 µs and ramps back over 10 µs (power_cycle), every corner at -40 and 125 C | at most 5 µs | 0.40 µs or less | extracted core |
+| Start-up after the supply falls in 0.5 µs to 0.3 or 0.7 V, stays 5 µs and ramps back over 10 µs (brown_out), every corner at -40 and 125 C | at most 5 µs | 0.025 µs or less | extracted core |
 | Largest slice error from 1 µs after the ramp to the end of the run, in the startup, power_cycle and brown_out cases (startup_error, power_cycle_error, brown_out_error) | at most 0.5% | 0.26% or less | extracted core |
 | Disturbance detector's nearer trip point on vbpf - vbp, 30 samples at tt (detector_trip) | at least 2 mV | 6.09 mV | schematic distribution |
-| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 9.3e-6 | extracted core |
+| Closed-loop step at ga, residual ringing after 3 µs | at most 0.05 | 7.7e-6 | extracted core |
 | Least V_DS - V_DSsat, servo, mirror, cascode bias and amplifier devices | at least 0 | 20.1 mV (ss_1p08V_m40C, -40 C, 1.08 V) | schematic (`signoff/headroom.toml`) |
 | Error amplifier gain | at least 60 dB | 64.5 to 66.5 dB | extracted amplifier |
 | Error amplifier offset, σ | at most 0.7 mV | 0.40 mV (95% interval 0.32 to 0.54 mV), 30 samples | extracted amplifier |
@@ -100,16 +102,18 @@ The project adds rows of its own:
 | Crossings of sa - sb, replica alone, ga from 0 to vdd | exactly 1 | 1 at tt, ss and ff | extracted replica |
 | Model's predicted gm·R at tt (model_gmr) | 3.8 to 4.2 | 4.013 | model from device curves and block runs |
 | Behavioural view's gm·R at tt against the transistors' (view_gmr) | ±1% | +0.020% | view beside the extracted core |
-| Behavioural view against transistors, gm·R deviation at every corner and end (view_agreement) | at most 1 pp | 0.036 pp or less | view beside the extracted core |
-| Bias generator's share of the slice noise at 1 MHz (noise_bias, stretch) | at most 20 pA/√Hz | 15.7 pA/√Hz at tt, 14.5 to 18.8 over the corners | extracted core |
+| Behavioural view against transistors, gm·R deviation at every corner and end (view_agreement) | at most 1 pp | 0.037 pp or less | view beside the extracted core |
+| Bias generator's share of the slice noise at 1 MHz (noise_bias, stretch) | at most 20 pA/√Hz | 15.6 pA/√Hz at tt, 14.5 to 18.7 over the corners | extracted core |
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.99% to +1.65% | extracted core |
 | The same, predicted by the model (model_temperature, stretch) | ±4% | -2.02% to +1.78% | model from device curves and block runs |
 
+The loop row holds both of the servo's loops. Each is opened by double injection (Middlebrook's method) and swept at 200 points a decade, and the row takes the least margin over every unity-gain crossing. The amplifier loop, opened at ga, has 74.8° to 82.5° and a gain margin of 24.2 dB or more. The step-current loop, opened at XNS's drain, has 66.3° to 81.3° and a gain margin of 7.6 dB or more. Each loop crosses unity once, at 0.9 to 1.9 MHz and 2.0 to 5.2 MHz. With the amplifier loop closed, the step-current loop's return ratio is about -2.5 at low frequency, so its phase starts at -180°. Its phase margin is the angle from -180° where its gain crosses unity, and its gain margin is read where its phase passes -180° again, at 14 to 27 MHz.
+
 The headroom row reads V_DS and V_DSsat of named devices, which exist only in the schematic, so it runs in a configuration of its own that simulates every cell from its schematic. Every bench that measures the locked circuit first confirms lock and reports no figure otherwise. Lock means that ga has settled to within 1 mV, that IB is between half and twice its nominal 21 µA, and that sa - sb is within 2 mV of 0.6 mV, the systematic offset of the locked servo at tt. That offset is 0.61 mV on the extracted core and on the schematic alike, because the schematic carries the amplifier's devices with their drawn fingers. The window's half width is five times the amplifier's random offset σ (0.40 mV over 30 samples, 95% interval 0.32 to 0.54 mV). The window is set once, in `benches/lock_window.sp`, which every locked deck includes and `benches/gmr.py` reads, so you change it there and nowhere else. IB is read from sb over a bench copy of the sense string, because no probe reaches a device inside a drawn cell. Operating points come from a transient that ramps the supply.
 
-The sampled rows were run again on 2026-12-21 with `signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30` (and `amp_offset` in place of `gmr` for the offset), on the same netlist and seeds as `make signoff`, and gave the same figures. Each interval is the 95% chi-square interval of the variance, at 29 degrees of freedom for σ and σ/mean and at 210 (30 samples of eight diodes) for the pooled variance. The mean's own scatter is left out, because at a σ/mean of 1.6% its standard error is about 0.3% of σ/mean, against 13% for σ itself. `tools/stats.py` computes them from a run's folder, for example `python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean` after `make signoff`.
+Each interval is the 95% chi-square interval of the variance, at 29 degrees of freedom for σ and σ/mean and at 210 (30 samples of eight diodes) for the pooled variance. The mean's own scatter is left out, because at a σ/mean of 1.6% its standard error is about 0.3% of σ/mean, against 13% for σ itself. `tools/stats.py` computes them from a run's folder, for example `python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean` after `make signoff`.
 
-A 90-sample run of the same testbench on the extracted core (`signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90`, 2026-12-21) gives σ/mean = 1.57% (95% interval 1.37 to 1.84%) and a pooled diode variance of 0.046 %² (0.042 to 0.052 %²). All 90 samples locked and reported gmr_mean. Its first 30 samples are the locked 30, so the two runs are not independent, and the 60 added samples alone give 1.56% (1.32 to 1.90%).
+A 90-sample run of the same testbench on the extracted core (`signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90`, 2026-12-21) gives σ/mean = 1.73% (95% interval 1.51 to 2.03%) and a pooled diode variance of 0.049 %² (0.044 to 0.055 %²). All 90 samples locked and reported gmr_mean. Its first 30 samples equal those of `make signoff`, so the two runs are not independent, and the 60 added samples alone give 1.78% (1.51 to 2.17%). The upper ends of these intervals pass 2%, so the row's limit is met by the 30-sample figure that it judges, not with 95% confidence.
 
 Every row that is not met stands in `signoff/pending` with its best figure and reason, together with the parts that are not built yet.
 
@@ -122,10 +126,10 @@ The model (model/) predicts gm·R from block runs that the model bench makes at 
 | Figure at tt | Model | Transistors | Source of the transistor figure |
 |---|---|---|---|
 | gm·R | 4.013 | 4.011 | extracted core |
-| Servo gm·R mismatch, σ/mean | 1.49% (95% interval 1.40 to 1.59%), 500 draws | 1.59% (95% interval 1.26 to 2.13%), 30 samples, and 1.57% (1.37 to 1.84%), 90 samples | extracted core |
-| Diode current mismatch, pooled variance | 0.054 %² (95% interval 0.051 to 0.056 %²), 500 draws | 0.047 %² (95% interval 0.039 to 0.057 %²), 30 samples | extracted core |
+| Servo gm·R mismatch, σ/mean | 1.49% (95% interval 1.40 to 1.59%), 500 draws | 1.63% (95% interval 1.30 to 2.19%), 30 samples, and 1.73% (1.51 to 2.03%), 90 samples | extracted core |
+| Diode current mismatch, pooled variance | 0.054 %² (95% interval 0.051 to 0.056 %²), 500 draws | 0.048 %² (95% interval 0.040 to 0.059 %²), 30 samples | extracted core |
 | Slice current noise at 1 MHz | 33.7 pA/√Hz | 33.7 pA/√Hz | extracted core |
-| Bias generator's share of that noise | 15.7 pA/√Hz | 15.7 pA/√Hz | extracted core |
+| Bias generator's share of that noise | 15.7 pA/√Hz | 15.6 pA/√Hz | extracted core |
 
 ## Behavioural view
 
@@ -160,14 +164,14 @@ The view bench (benches/view.py) builds the gm·R testbench of benches/gmr.py ar
 | tt | 0.035 pp or less |
 | ss_1p08V_m40C | 0.035 pp or less |
 | ff_1p32V_125C | 0.035 pp or less |
-| ss_1p08V_m40C_rlow | 0.036 pp or less |
+| ss_1p08V_m40C_rlow | 0.037 pp or less |
 
-At tt, 27 C, 1.2 V the view gives gm·R = 4.0121 where the transistors give 4.0113 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.89 s of wall time against 23.4 s for the transistor one, 26 times faster. In ``make signoff``, where the runs share the cores, the ratio was 8.9 to 50 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every point it runs. In runs of the view in the noise, supply and start-up testbenches on 2026-12-21, outside CI, the view gives 10.17 nV/√Hz at vbias1 at 1 MHz at tt, 27 C, 1.2 V and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.17 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.60 µs before to 0.31 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.62 µs before to 0.32 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.754 (-15.6%), and view_gmr fails.
+At tt, 27 C, 1.2 V the view gives gm·R = 4.0120 where the transistors give 4.0112 (+0.020%). Run alone at that point, the behavioural gm·R testbench took 0.29 s of wall time against 8.05 s for the transistor one, 27 times faster. In ``make signoff``, where the runs share the cores, the ratio was 10.6 to 39.6 over the 20 points. The view testbench still simulates the eight slices and their diodes as transistors. The model bench prints both times and their ratio at every point it runs. In runs of the view in copies of the noise_bias, supply and start-up testbenches on 2026-12-21, outside CI, the view gives 10.12 nV/√Hz at vbias1 at 1 MHz at tt, 27 C, 1.2 V and a supply current of 0.527 mA, where the noise_bias and supply testbenches give 10.12 nV/√Hz and 0.527 mA on the extracted core. After a 10 µs ramp to 1.08 V its slices are within 1% from 0.55 µs before to 0.41 µs after the end of the ramp over the four corners at -40 and 125 C, where the transistors take from 0.61 µs before to 0.40 µs after. With the sense-ratio fault (tests/faults/sense_ratio.patch) and the unchanged parameter file, the view reads 4.012 at tt where the transistors read 4.751 (-15.6%), and view_gmr fails.
 
 The view has these limits:
-- The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot that the transistor circuit shows during the ramp (1.14 to 1.70 times the final slice current, the most at tt, 125 C).
+- The turn-on and the lag follow the rise and settling time of the start-up testbench, but not the overshoot that the transistor circuit shows during the ramp (1.14 to 1.66 times the final slice current, the most at tt, 125 C).
 - The outputs are identical, so the view carries no mismatch.
-- The noise is white and uncorrelated between outputs, taken at 1 MHz (4.5 to 6.2 pA/√Hz over the corners), so it holds neither the 1/f noise nor the common noise of the servo below the filters' corner frequency.
+- The noise is white and uncorrelated between outputs, taken at 1 MHz (4.5 to 6.1 pA/√Hz over the corners), so it holds neither the 1/f noise nor the common noise of the servo below the filters' corner frequency.
 - Compliance is fitted at tt alone and applied at every corner.
 
 ## Beside a beta multiplier
@@ -178,7 +182,7 @@ A plain beta multiplier in the same kit and supply (benches/peer/), sized once f
 |---|---|---|
 | gm·R deviation, four corners at both supply and temperature ends | -1.99% to +1.65% | -13.08% to +3.45% |
 | gm·R deviation at six temperatures | -1.99% to +1.65% | -13.08% to +3.78% |
-| gm·R mismatch, σ/mean, 30 samples at tt | 1.59% (95% interval 1.26 to 2.13%) | 2.39% (95% interval 1.90 to 3.21%) |
+| gm·R mismatch, σ/mean, 30 samples at tt | 1.63% (95% interval 1.30 to 2.19%) | 2.39% (95% interval 1.90 to 3.21%) |
 
 All figures in both tables come from `make signoff` on 2026-12-21. The sampled transistor figures and their intervals come from the `signoff sim` runs named under Results, and the beta multiplier's from `signoff sim signoff/cgm_bias.toml peer --corner tt --samples 30` on the same day. The servo's figures are from the extracted core. The beta multiplier is not drawn, so its figures come from its schematic, with the local diode and slice from theirs.
 
@@ -228,9 +232,9 @@ These make targets run outside CI. Their results are kept in `doc/design_review.
 |---|---|
 | circuits | one subcircuit a file: replica, error_amp, startup, servo_core, distribution, local_diode, cgm_bias |
 | layout | one Magic script a drawn cell, the EXTBlock step and the picture script |
-| benches | ngspice decks (the brown-out and detector trip-point testbenches among them), the lock window, the gm·R, model, mismatch and supply-events command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
+| benches | ngspice decks (the brown-out and detector trip-point testbenches among them), the lock window, the gm·R, loop gain, model, mismatch and supply-events command testbenches, the slice load, the beta-multiplier peer and the crossed corners |
 | model | the error and noise model: block runs, servo equations, Monte Carlo over the kit's mismatch constants, noise |
-| tools | raw-file reading through spicelib, gm·R arithmetic, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping, sampled-figure intervals, the behavioural view's fit |
+| tools | raw-file reading through spicelib, gm·R arithmetic, loop gain margins, header rewrite, lock window reading, ngspice runs, mismatch and noise grouping, sampled-figure intervals, the behavioural view's fit |
 | va | the behavioural view in Verilog-A, its wrapper subcircuit and its parameter file |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
 | tests | pytest; inputs that the project writes are in tests/cases, planted faults in tests/faults |
