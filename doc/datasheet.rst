@@ -64,7 +64,7 @@ Every figure below comes from one of four runs, all made on 2026-12-21:
 - Extracted: ``make signoff`` (``signoff run signoff/cgm_bias.toml``). The replica, error amplifier and start-up are simulated from their extracted layout, and the distribution, local diodes and wires from the schematic.
 - Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr power_cycle brown_out --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
 - Model: the model and prediction benches of the same ``make signoff``, from device curves, resistor values and the extracted amplifier alone.
-- Sampled: ``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 30`` on the extracted core, which repeats the samples of ``make signoff``, the same with ``--samples 90``, and the whole-circuit run of ``make mismatch`` (doc/mismatch.rst), which takes the same 30 seeds on the schematic.
+- Sampled: the 30 samples of ``make signoff`` on the extracted core, ``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90``, whose first 30 samples equal them, and the whole-circuit run of ``make mismatch`` (doc/mismatch.rst), which takes the same 30 seeds on the schematic.
 
 Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS with low rsil). Rows with ends run at 1.08 and 1.32 V and at -40 and 125 C at each corner.
 
