@@ -59,14 +59,15 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from one of four runs, all made on 2026-12-21:
+Every figure below comes from one of five runs, all made on 2026-12-21:
 
 - Extracted: ``make signoff`` (``signoff run signoff/cgm_bias.toml``). The replica, error amplifier and start-up are simulated from their extracted layout, and the distribution, local diodes and wires from the schematic.
 - Schematic: ``signoff sim signoff/cgm_bias.toml gmr loop startup supply noise noise_bias psrr power_cycle brown_out --schematic`` at the same four corners and the rows' own points, with every cell from its schematic and estimated wire loads.
 - Model: the model and prediction benches of the same ``make signoff``, from device curves, resistor values and the extracted amplifier alone.
+- Ends run: ``signoff sim signoff/cgm_bias.toml psrr --corner tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow --at vdd=1.08,1.32 --at temp=-40,125`` on the extracted core, for the supply rejection at the supply and temperature ends.
 - Sampled: the 30 samples of ``make signoff`` on the extracted core, ``signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 90``, whose first 30 samples equal them, and the whole-circuit run of ``make mismatch`` (doc/mismatch.rst), which takes the same 30 seeds on the schematic.
 
-Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS with low rsil). Rows with ends run at 1.08 and 1.32 V and at -40 and 125 C at each corner.
+Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS with low rsil). Rows with ends run at 1.08 and 1.32 V and at -40 and 125 C at each corner. The supply rejection row runs each corner at its own supply and temperature only, and the ends run covers the rest.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +151,8 @@ Corners are tt, ss_1p08V_m40C, ff_1p32V_125C and ss_1p08V_m40C_rlow (slow MOS wi
    * - Supply rejection at 10 kHz (stretch)
      - at least 34 dB
      - 
-     - 32.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
-     - 32.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow
+     - 32.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow, with each corner at its own supply and temperature only
+     - 32.8 dB at tt, 18.5 dB at ss_1p08V_m40C_rlow, with each corner at its own supply and temperature only; 6.4 dB at ss_1p08V_m40C_rlow, 1.08 V, 125 C (ends run)
 
 Every sampled figure is given with its 95% interval in parentheses. The interval is the chi-square interval of the variance over the samples, at 29 degrees of freedom for σ/mean over 30 samples, 89 over 90 samples and 210 for the pooled variance of 30 samples of eight diodes. The mean's own scatter is left out of σ/mean, because at 1.6% its standard error moves σ/mean by about 0.3% of itself, against 13% for σ at 30 samples. You can compute these intervals from a run's folder with tools/stats.py, for example ``python3 tools/stats.py build/signoff/cgm_bias/spec/gmr gmr_mean`` after ``make signoff``.
 
@@ -508,6 +509,6 @@ What is not met
 The open items are listed in signoff/pending. Two stretch rows of the specification are missed:
 
 - Slice current noise at 1 MHz: 33.0 to 40.6 pA/√Hz against 20. The bench slice's own 20 kΩ gate resistor gives 28.3 pA/√Hz alone, so the row cannot be met with the specified gate network. The bias generator's share is 14.5 to 18.7 pA/√Hz.
-- Supply rejection at 10 kHz: 31.8 dB at tt and 18.5 dB at ss_1p08V_m40C_rlow against 34. The trio drains sit at vdd - V_SG and no trio cascode fits at 1.08 V. Four attempts are recorded in the design review.
+- Supply rejection at 10 kHz: 32.8 dB at tt and 18.5 dB at ss_1p08V_m40C_rlow against 34, with each corner at its own supply and temperature. At 1.08 V and 125 C it falls to 6.4 dB at ss_1p08V_m40C_rlow and 20.2 dB at ff_1p32V_125C (ends run). The trio drains sit at vdd - V_SG and no trio cascode fits at 1.08 V. Four attempts are recorded in the design review.
 
 The start-up cell's own leak row misses at two crossed corners outside the sign-off configuration (15.8 nA at sf, 125 C and 15.3 nA at ff with high rsil, 125 C, against 10 nA at IB = 32 µA). In the servo, IB there is 17 to 23 µA and gm·R is within 2.8% of typical.

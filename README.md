@@ -80,7 +80,7 @@ The figures below come from `make signoff`, run on 2026-12-21. Rows marked "extr
 | Supply current less delivered current | at most 0.6 mA | 0.527 mA | | extracted core | met |
 | Model against transistors, gm·R deviation | at most 1 pp | 0.012 pp or less at the ends | 0.134 pp (ff_1p32V_125C, 125 C, 1.08 V) | model from device curves and block runs at each point | met |
 | Slice current noise at 1 MHz (stretch) | at most 20 pA/√Hz | 33.7 pA/√Hz | 40.6 pA/√Hz (ss_1p08V_m40C_rlow) | extracted core | missed |
-| Supply rejection at 10 kHz (stretch) | at least 34 dB | 32.8 dB | 18.5 dB (ss_1p08V_m40C_rlow) | extracted core | missed |
+| Supply rejection at 10 kHz (stretch) | at least 34 dB | 32.8 dB | 18.5 dB (ss_1p08V_m40C_rlow), with each corner at its own supply and temperature only; 6.4 dB at ss_1p08V_m40C_rlow, 1.08 V, 125 C | extracted core | missed |
 
 The project adds rows of its own:
 
@@ -106,6 +106,8 @@ The project adds rows of its own:
 | Bias generator's share of the slice noise at 1 MHz (noise_bias, stretch) | at most 20 pA/√Hz | 15.6 pA/√Hz at tt, 14.5 to 18.7 over the corners | extracted core |
 | gm·R deviation at six temperatures, both supply ends (gmr_temperature, stretch) | ±4% | -1.99% to +1.65% | extracted core |
 | The same, predicted by the model (model_temperature, stretch) | ±4% | -2.02% to +1.78% | model from device curves and block runs |
+
+The supply rejection row runs each corner at its own supply and temperature only, so its worst figure does not cover the supply and temperature ends. A run at the ends (`signoff sim signoff/cgm_bias.toml psrr --corner tt,ss_1p08V_m40C,ff_1p32V_125C,ss_1p08V_m40C_rlow --at vdd=1.08,1.32 --at temp=-40,125`, extracted core, 2026-12-21) gives 6.4 dB at ss_1p08V_m40C_rlow, 1.08 V, 125 C, 20.2 dB at ff_1p32V_125C, 1.08 V, 125 C and 23.3 dB at tt, 1.08 V, 125 C. The rejection is least at 1.08 V and 125 C at every corner.
 
 The loop row holds both of the servo's loops. Each is opened by double injection (Middlebrook's method) and swept at 200 points a decade, and the row takes the least margin over every unity-gain crossing. The amplifier loop, opened at ga, has 74.8° to 82.5° and a gain margin of 24.2 dB or more. The step-current loop, opened at XNS's drain, has 66.3° to 81.3° and a gain margin of 7.6 dB or more. Each loop crosses unity once, at 0.9 to 1.9 MHz and 2.0 to 5.2 MHz. With the amplifier loop closed, the step-current loop's return ratio is about -2.5 at low frequency, so its phase starts at -180°. Its phase margin is the angle from -180° where its gain crosses unity, and its gain margin is read where its phase passes -180° again, at 14 to 27 MHz.
 
