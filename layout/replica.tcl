@@ -205,7 +205,7 @@ set track_k2 40.3
 set track_vcasa 39.7
 set cascode_top 38.2
 set cap_top 36.4
-set rd_y 41.0
+set rz_y 41.0
 set cascode_drain 37.2
 set cascode_source 35.2
 set load_top 31.4
@@ -222,7 +222,7 @@ set xpac_bottom 2.095
 
 # Columns of the metal3 drops and the supply star (x)
 set drop_vdd 50.0
-set rd_x 56.0
+set rz_x 56.0
 set star 71.52
 set drop_vcasp 103.81
 set drop_vbp 120.0
@@ -613,16 +613,16 @@ wire nwell 0.3 18.0 66.0 [expr {$cap_top + 2.0}]
 box 0 0 0 0
 set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 6 nx 1 guard 0 bar 0 vias 0]
 units microns
-box $rd_x $rd_y $rd_x $rd_y
+box $rz_x $rz_y $rz_x $rz_y
 getcell $cell 90 child 0 0
 identify XRZ
-vline metal1 [expr {$rd_x - 3.28}] [gate_line XCD] $rd_y
-stack [expr {$rd_x + 3.28}] $rd_y
-vline metal3 [expr {$rd_x + 3.28}] $rd_y $jog_db
-square metal3 [expr {$rd_x + 3.28}] $jog_db 0.3
-square metal4 [expr {$rd_x + 3.28}] $jog_db 0.3
-square via3 [expr {$rd_x + 3.28}] $jog_db 0.2
-hline metal4 [expr {$rd_x + 3.28}] $db_x $jog_db
+vline metal1 [expr {$rz_x - 3.28}] [gate_line XCD] $rz_y
+stack [expr {$rz_x + 3.28}] $rz_y
+vline metal3 [expr {$rz_x + 3.28}] $rz_y $jog_db
+square metal3 [expr {$rz_x + 3.28}] $jog_db 0.3
+square metal4 [expr {$rz_x + 3.28}] $jog_db 0.3
+square via3 [expr {$rz_x + 3.28}] $jog_db 0.2
+hline metal4 [expr {$rz_x + 3.28}] $db_x $jog_db
 
 # Join the sense drains to their cascodes: xsa
 stack [contact XSA 1] $xpa_drain
