@@ -63,7 +63,6 @@ alter @v.xdut.xcore.vinject[acmag] = 0
 alter @i.xdut.xcore.iinject[acmag] = 1
 ac dec {points} 1k 1g
 let ti = i(v.xdut.xcore.vinject)/(1 - i(v.xdut.xcore.vinject))
-let ga_gain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 alter @i.xdut.xcore.iinject[acmag] = 0
 
 * step-current loop, voltage then current injection at gb
@@ -74,9 +73,13 @@ alter @v.xdut.xcore.xreplica.vstep[acmag] = 0
 alter @i.xdut.xcore.xreplica.istep[acmag] = 1
 ac dec {points} 1k 1g
 let ti = i(v.xdut.xcore.xreplica.vstep)/(1 - i(v.xdut.xcore.xreplica.vstep))
-let step_gain = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let ga_gain = ac2.ga_gain
-write loop_gain.raw ga_gain step_gain
+
+* keep the four injection ratios in one file
+let ga_tv = ac1.tv
+let ga_ti = ac2.ti
+let step_tv = ac3.tv
+let step_ti = ti
+write loop_gain.raw ga_tv ga_ti step_tv step_ti
 .endc
 .end
 """
@@ -159,8 +162,8 @@ def main():
 
     gains = raw.read(folder / "loop_gain.raw")
     frequency = gains["frequency"].real
-    report("ga", frequency, gains["ga_gain"])
-    report("step", frequency, gains["step_gain"])
+    report("ga", frequency, loopgain.from_injections(gains, "ga"))
+    report("step", frequency, loopgain.from_injections(gains, "step"))
     return 0
 
 

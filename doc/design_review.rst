@@ -398,6 +398,8 @@ Paths of 100 µA or more in the replica, with the narrowest line and the fewest 
      - four-cut Via1 groups every 3 µm
      - 16%
 
+The db capacitor XCD and its resistor XRZ carry no DC current and match nothing, so they have no unit order or dummies. By hand with the figures above, XRZ reaches the db jog over 89 µm of 0.3 µm Metal4 and short Metal1 and Metal3 stubs (about 30 Ω) with one Via1, one Via2 and one Via3 cut (27 Ω). That is under 60 Ω in series with XRZ's 3 kΩ, which moves the zero down by under 2%. Each of XCD's 12 fingers has its own Metal1 strip to the XPA rail.
+
 Supply events, leakage on the filtered lines and the drawn core's last faults
 -----------------------------------------------------------------------------
 

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import raw, stats  # noqa: E402
+from tools import loopgain, raw, stats  # noqa: E402
 
 RUN = ROOT / "build/signoff/cgm_bias/spec"
 CORNERS = ["tt", "ss_1p08V_m40C", "ff_1p32V_125C", "ss_1p08V_m40C_rlow"]
@@ -98,9 +98,9 @@ def loop(table):
     data = raw.read(folder("loop", corner, vdd, temp) / "loop_gain.raw")
     frequency = data["frequency"].real
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for name, label in (("ga_gain", "amplifier loop, opened at ga"), ("step_gain", "step-current loop, opened at XNS's drain")):
-        loop_gain = data[name]
-        gain.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), label=label)
+    for name, label in (("ga", "amplifier loop, opened at ga"), ("step", "step-current loop, opened at XNS's drain")):
+        loop_gain = loopgain.from_injections(data, name)
+        gain.semilogx(frequency, loopgain.decibels(loop_gain), label=label)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))))
     gain.axhline(0, color="0.5", linewidth=0.5)
     phase.axhline(-180, color="0.5", linewidth=0.5)

@@ -100,6 +100,8 @@ def test_double_injection_recovers_the_return_ratio():
     voltage_ratio = drive + source / load
     current_ratio = (1 + drive) * load / source
     assert loopgain.return_ratio(voltage_ratio, current_ratio) == pytest.approx(drive * load / (source + load))
+    ratios = {"x_tv": np.array([voltage_ratio]), "x_ti": np.array([current_ratio])}
+    assert loopgain.from_injections(ratios, "x")[0] == pytest.approx(drive * load / (source + load))
 
 
 NETLIST = """\

@@ -20,6 +20,11 @@ def return_ratio(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def from_injections(plot, name):
+    # Return ratio of the loop whose ratios a run wrote as NAME_tv and NAME_ti
+    return return_ratio(plot[f"{name}_tv"], plot[f"{name}_ti"])
+
+
 def decibels(value):
     return 20 * np.log10(np.abs(value))
 
@@ -37,7 +42,7 @@ def _check(frequency, gain):
         raise LoopGainError("the frequencies must be positive and rising")
     if not np.all(np.isfinite(gain)) or np.any(gain == 0):
         raise LoopGainError("the loop gain holds a zero, an infinity or a nan")
-    return np.log10(frequency), 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain)))
+    return np.log10(frequency), decibels(gain), np.degrees(np.unwrap(np.angle(gain)))
 
 
 def unity_crossings(frequency, gain):
