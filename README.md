@@ -208,7 +208,7 @@ To run the tests that CI runs (pytest, the list of open items, the layout drawn 
 | signoff/servo_core.toml | analog | DRC, LVS and extraction of the three drawn cells, one testbench on each cell alone, and the start-up wiring fault |
 | signoff/headroom.toml | models | the saturation margins, on the schematic |
 
-`.ci/run` on a clean clone, with an empty HOME, took 476 s (7.9 minutes) of wall time and 3158 s of CPU time (3116 s user, 42 s sys) on an 8-core machine with nothing else running, on 2026-12-21. Most of it is the cgm_bias sign-off, with 357 s for its rows and 79 s for its three planted faults. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
+`.ci/run` on a clean clone, with an empty HOME, took 479 s (8.0 minutes) of wall time and 3150 s of CPU time (3106 s user, 44 s sys) on an 8-core machine with nothing else running, on 2026-12-21. Most of it is the cgm_bias sign-off, with 356 s for its rows and 82 s for its three planted faults. `.ci/run` installs the Python packages and calls `make test`. Every package named above is served by the registries, so no substitute is used.
 
 The IP has no logic, so the specification's items for logic (a self-checking bench, a reset test in Icarus and the stock OpenROAD flow) apply to nothing.
 
